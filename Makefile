@@ -1,0 +1,42 @@
+PYTHON ?= python3
+YOSYS ?= yosys
+SIGNOFF ?= signoff
+CONFIG = signoff/cusp_receiver.toml
+JOBS ?= $(shell nproc)
+
+.PHONY: all deps wake tables test function signoff pending ci clean
+
+all: wake
+
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+wake: build/rtl/cusp_wake.spice
+
+build/rtl/cusp_wake.json: rtl/cusp_wake.sv flow/synth_wake.ys
+	mkdir -p build/rtl
+	TMPDIR=/tmp $(YOSYS) -q -l build/rtl/synth_wake.log flow/synth_wake.ys
+
+build/rtl/cusp_wake.spice: build/rtl/cusp_wake.json tools/netlist_spice.py
+	$(PYTHON) tools/netlist_spice.py $< -o $@
+
+tables:
+	$(PYTHON) tools/gmid.py --out build/tables --jobs 2
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+function: deps wake
+	$(SIGNOFF) sim $(CONFIG) function --corner tt -j 2
+
+signoff: wake
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+pending:
+	@echo "signoff/pending:"
+	@sed 's/^/  /' signoff/pending
+
+ci: test signoff pending
+
+clean:
+	rm -rf build/rtl build/tables build/signoff

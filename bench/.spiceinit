@@ -1,0 +1,3 @@
+set ngbehavior=hsa
+set num_threads=1
+set ng_nomodcheck

@@ -1,0 +1,97 @@
+cusp follower: vcm shift with the bus at -2 V and +7 V
+
+.param vdd=3.3 vccd=1.8 vbus=-2
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include common.inc
+.include ../circuit/cusp_bias.spice
+.include ../circuit/cusp_follower.spice
+
+* one side of the receiver input network, from 6k units
+.subckt unit6k a b vss
+XR a b vss sky130_fd_pr__res_high_po w=2.85 l=51.3
+.ends
+.subckt side pin inp vcm vdda vss
+Xin1 pin n1 vss unit6k
+Xin2 n1 n2 vss unit6k
+Xin3 n2 n3 vss unit6k
+Xin4 n3 n4 vss unit6k
+Xin5 n4 n5 vss unit6k
+Xin6 n5 n6 vss unit6k
+Xin7 n6 n7 vss unit6k
+Xin8 n7 n8 vss unit6k
+Xin9 n8 inp vss unit6k
+Xup1 vdda u1 vss unit6k
+Xup2 u1 u2 vss unit6k
+Xup3 u2 u3 vss unit6k
+Xup4 u3 inp vss unit6k
+Xg inp vcm vss unit6k
+.ends
+
+* supplies and reference
+Vdda vdda 0 {vdd}
+Vccd vccd 0 {vccd}
+Vref refsup 0 {vdd}
+Xiref ibias refsup 0 bench_iref
+
+* bus, both pins alike, through 50 ohm
+Vbusa srca 0 {vbus}
+Ra srca pina 50
+Vbusb srcb 0 {vbus}
+Rb srcb pinb 50
+Xsidea pina inpa vcm vdda 0 side
+Xsideb pinb inpb vcm vdda 0 side
+
+* enable released at 1 us
+Ven srcen 0 pulse(0 {vccd} 1u 2n 2n 10u 20u)
+Ren srcen en 50
+
+Xbias ibias en vcm enh pdh nbias vdda vccd 0 cusp_bias
+Xfol vcm enh pdh nbias vdda 0 cusp_follower
+
+.nodeset v(xbias.pdl)={vdd} v(xbias.enl)=0
+
+.control
+save v(vcm) v(vdda) v(xfol.gn) v(xfol.gp)
+tran 1n 3.5u
+meas tran vcm_avg avg v(vcm) from=3u to=3.5u
+meas tran vdd_avg avg v(vdda) from=3u to=3.5u
+meas tran gn_avg avg v(xfol.gn) from=3u to=3.5u
+meas tran gp_avg avg v(xfol.gp) from=3u to=3.5u
+let vcm_err = abs(v(vcm) - vcm_avg)
+let gn_err = abs(v(xfol.gn) - gn_avg)
+let gp_err = abs(v(xfol.gp) - gp_avg)
+meas tran vcm_settle when vcm_err=0.01 cross=last
+meas tran gn_settle when gn_err=0.01 cross=last
+meas tran gp_settle when gp_err=0.01 cross=last
+let low = 1000 * (vcm_avg - vdd_avg / 2)
+let t_vcm = (vcm_settle - 1.001u) * 1e9
+let t_gn = (gn_settle - 1.001u) * 1e9
+let t_gp = (gp_settle - 1.001u) * 1e9
+set low = "$&low"
+set t_vcm = "$&t_vcm"
+set t_gn = "$&t_gn"
+set t_gp = "$&t_gp"
+
+alterparam vbus=7
+reset
+save v(vcm) v(vdda)
+tran 1n 3.5u
+meas tran vcm_avg avg v(vcm) from=3u to=3.5u
+meas tran vdd_avg avg v(vdda) from=3u to=3.5u
+let high = 1000 * (vcm_avg - vdd_avg / 2)
+set high = "$&high"
+
+let low = $low
+let high = $high
+let shift = max(abs(low), abs(high))
+let t_vcm = $t_vcm
+let t_gn = $t_gn
+let t_gp = $t_gp
+echo vcm_shift_mv = $&shift
+echo vcm_low_mv = $&low
+echo vcm_high_mv = $&high
+echo wake_vcm_ns = $&t_vcm
+echo wake_gn_ns = $&t_gn
+echo wake_gp_ns = $&t_gp
+.endc
+.end

@@ -1,0 +1,42 @@
+cusp-receiver supply sequencing, one supply late, bus high
+.param vdd=3.3 vccd=1.8 late=0
+.param tup=1.5u trelease=2u
+.include common.inc
+.include receiver.inc
+.include ../build/rtl/cusp_wake.spice
+
+* late = 0: vdda ramps after vccd; late = 1: vccd ramps after vdda
+Vdda vdda 0 pwl(0 {late*vdd} 0.5u {late*vdd} {tup} {vdd})
+Vccd vccd 0 pwl(0 {(1-late)*vccd} 0.5u {(1-late)*vccd} {tup} {vccd})
+Vref vref 0 pwl(0 {late*vdd} 0.5u {late*vdd} {tup} {vdd})
+Xiref ibias vref 0 bench_iref
+
+* the system holds pd high until both supplies are up, and its drivers follow vccd
+Bclk clk_src 0 v=v(vccd)*v(clk_unit)
+Vclk clk_unit 0 pulse(0 1 10n 1n 1n 19n 40n)
+Rclk clk_src clk 50
+Brst rst_src 0 v=v(vccd)
+Rrst rst_src rst_n 50
+Bpd pd_src 0 v=v(vccd)*v(pd_unit)
+Vpd pd_unit 0 pwl(0 1 {trelease} 1 {trelease+2n} 0)
+Rpd pd_src pd 50
+
+Va a_src 0 3.25
+Vb b_src 0 1.75
+Ra a_src a 50
+Rb b_src b 50
+
+Xsequencer clk rst_n pd en hold ready vccd 0 cusp_wake
+Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
+Xload ro vccd 0 bench_load
+
+* ro is judged from the time vccd is within its range until the wake is over
+.meas tran ro_min_v min v(ro) from={tup} to=3.6u
+.meas tran ro_low_glitches param='ro_min_v < vccd/2 ? 1 : 0'
+.meas tran tready when v(ready)={vccd/2} rise=1
+.meas tran ready_us param='tready*1e6'
+* the kit flip-flops need steps of 0.2 ns at most: 1 ns steps lost or added counts at ff_hot
+.option method=gear
+.tran 0.2n 3.6u
+.save v(ro) v(ready) v(vccd)
+.end

@@ -1,0 +1,41 @@
+cusp-receiver wake-up from power-down, whole circuit with the wake sequencer
+.param vdd=3.3 vccd=1.8 vcm=2.5 bus=-1
+.param trelease=200n
+.include common.inc
+.include receiver.inc
+.include ../build/rtl/cusp_wake.spice
+
+Vdda vdda 0 {vdd}
+Vccd vccd 0 {vccd}
+Vref vref 0 {vdd}
+Xiref ibias vref 0 bench_iref
+
+* 25 MHz management clock, reset released, power-down released at trelease
+Vclk clk_src 0 pulse(0 {vccd} 10n 1n 1n 19n 40n)
+Rclk clk_src clk 50
+Vrst rst_src 0 {vccd}
+Rrst rst_src rst_n 50
+Vpd pd_src 0 pwl(0 {vccd} {trelease} {vccd} {trelease+2n} 0)
+Rpd pd_src pd 50
+
+* bus held at one level through the wake, +/-1.5 V
+Ba a_src 0 v={vcm+0.75*bus}
+Bb b_src 0 v={vcm-0.75*bus}
+Ra a_src a 50
+Rb b_src b 50
+
+Xsequencer clk rst_n pd en hold ready vccd 0 cusp_wake
+Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
+Xload ro vccd 0 bench_load
+
+* bus low: the time to the falling edge that makes the bit correct
+.meas tran twake trig v(pd) val={vccd/2} fall=1 targ v(ro) val={vccd/2} fall=1
+.meas tran t_wake_us param='twake*1e6'
+* bus high: any low excursion of ro is a dip
+.meas tran ro_min_v min v(ro) from=20n to=2.4u
+.meas tran ro_dips param='ro_min_v < vccd/2 ? 1 : 0'
+* the kit flip-flops need steps of 0.2 ns at most: 1 ns steps lost or added counts at ff_hot
+.option method=gear
+.tran 0.2n 2.4u
+.save v(pd) v(ro) v(hold) v(en)
+.end

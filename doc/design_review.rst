@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each fault below was shown with a failing case,
+and the plan was changed before any circuit was drawn. The last column names
+the run that covers the case. A project row is a ``[[spec]]`` row of
+``signoff/cusp_receiver.toml`` outside the locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Stage 2 of the preamp sat near VDDA - 0.4 V, above the Bazes
+       comparator's input window (about 1.2 to 1.6 V at ss_cold), so the
+       comparator's PMOS pair was off.
+     - serious
+     - Each preamp stage is sized by its drop. The tail current is
+       (VDDA - VGS) / R from a res_high_po replica leg, so each drop is a
+       resistor ratio times that.
+     - Project row comparator_window (window bench, margin at least 100 mV,
+       every corner); the delay and function rows.
+   * - DR2
+     - Nine clocked registers cost about 5.6 uA at ff_hot in power-down, and a
+       co-simulated sequencer draws no current.
+     - serious
+     - PD is an asynchronous reset with synchronised release, and a kit clock
+       gate stops every register's clock in power-down. The benches simulate
+       the synthesised sequencer as kit cells.
+     - powerdown_current (powerdown bench with CLK running).
+   * - DR3
+     - The follower's VDDA/2 divider and replica were left on in power-down.
+     - serious
+     - Both are opened by the enable.
+     - powerdown_current.
+   * - DR4
+     - With bodies on the rails the follower stack needs about 3.4 V at
+       ss_cold, so VCM drifts before the PMOS sinks the bus current.
+     - serious
+     - Follower and replica bodies are tied to their sources (VCM, and the
+       divider's mid point).
+     - Project row follower_shift (follower bench, at most 100 mV).
+   * - DR5
+     - Gates fed from diode replicas make VCM's output impedance inductive,
+       peaking 12 to 30 dB.
+     - serious
+     - MIM capacitors on both follower gates, over five times Cgs.
+     - follower_stability (stability bench).
+   * - DR6
+     - One 6k unit for Rg matched the divider ratios to 0.9%, not 0.5%.
+     - moderate
+     - Rg is nine units, three strings of three.
+     - threshold_rising_mismatch and threshold_falling_mismatch.
+   * - DR7
+     - Network delay from Rin's distributed capacitance was underestimated.
+     - moderate
+     - 1.6 ns budgeted.
+     - delay.
+   * - DR8
+     - With the bus high through a wake RO has no edge to time.
+     - moderate
+     - t_wake_us is taken with the bus low; a second case counts any dip of
+       RO with the bus high.
+     - wake_up; project row wake_bus_high (wake bench, bus high, zero dips).
+   * - DR9
+     - IBIAS sunk to VSS in power-down costs 10 uA of the reference's supply.
+     - moderate
+     - A series switch opens IBIAS in power-down, and the benches feed IBIAS
+       from a kit PMOS mirror and count its current.
+     - powerdown_current.
+   * - DR10
+     - With VDDA absent, out and outb both sit at 0 V and the output level
+       shifter keeps an undefined state.
+     - moderate
+     - The output stage reads out and outb both low as RO high, and the EN
+       level shifter reads power-down without VCCD.
+     - Project row supply_sequencing (sequencing bench, VDDA late and VCCD
+       late, no low glitch on RO).
+   * - DR11
+     - VCCD up, PD low and the sequencer running while VDDA is still 0 V:
+       READY rises and HOLD falls before the analog blocks can work, so a
+       late VDDA ramp can pull RO low while READY claims a valid bit.
+     - moderate
+     - PD must be held high (or RST_N low) until VDDA is within its range.
+       The rule is given with the ports in the datasheet.
+     - Project row supply_sequencing, VDDA-late case, with PD released only
+       after VDDA is up.

@@ -1,0 +1,34 @@
+Design failures
+===============
+
+Each entry names the run that showed the failure, its cause and the fix.
+
+Comparator power-down preset drew 154 uA
+----------------------------------------
+
+The first power-down run of the whole receiver (powerdown bench, tt, schematic)
+read 154 uA. The comparator's self-bias node was preset to VDDA and its output
+node to VSS. In power-down the preamp's loads carry no current, so both
+comparator inputs sit at VDDA and both NMOS input devices conduct, which made
+a path from the bias preset through the two NMOS inputs into the output preset.
+Both nodes are now preset to VDDA. The same bench then read 0.55 uA at ff_hot.
+
+Sequencer lost counts with 1 ns time steps
+------------------------------------------
+
+With the benches' maximum time step at 1 ns, the wake and function benches
+read no READY at ff_hot, and the sequencing bench at tt raised READY 16 clocks
+late. The synthesised sequencer alone, with the same stimulus, showed that the
+kit flip-flops are simulated wrongly once the step reaches 0.5 ns with the
+trapezoidal method, or 1 ns with Gear's method at ff_hot, while 0.2 ns with
+Gear's method and 0.1 ns with the trapezoidal method agree with the RTL at tt
+and ff_hot. Every bench that holds the sequencer now runs Gear's method with a
+0.2 ns maximum step.
+
+Start-up current rang with the trapezoidal method
+-------------------------------------------------
+
+The first startup bench read a comparator current with a triangular ripple of
+about 10% at the 1 ns step, so the 95% crossing came at the end of the run.
+The ripple was trapezoidal ringing on the ammeter's branch current, not the
+circuit. The startup and window benches run Gear's method.
