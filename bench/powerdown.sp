@@ -2,7 +2,7 @@ cusp-receiver power-down current from both supplies and the reference, bus open
 .param vdd=3.6 vccd=1.98
 .include common.inc
 .include receiver.inc
-.include ../build/rtl/cusp_wake.spice
+.include sequencer.inc
 
 Vdda vdda 0 {vdd}
 Vccd vccd 0 {vccd}
@@ -11,15 +11,9 @@ Xiref iref_out vref 0 bench_iref
 Vibias iref_out ibias 0
 
 * clock keeps running, power-down held from the start
-Vclk clk_src 0 pulse(0 {vccd} 10n 1n 1n 19n 40n)
-Rclk clk_src clk 50
-Vrst rst_src 0 {vccd}
-Rrst rst_src rst_n 50
 Vpd pd_src 0 {vccd}
-Rpd pd_src pd 50
 
 * a and b open
-Xsequencer clk rst_n pd en hold ready vccd 0 cusp_wake
 Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 

@@ -3,20 +3,15 @@ cusp-receiver wake-up from power-down, whole circuit with the wake sequencer
 .param trelease=200n
 .include common.inc
 .include receiver.inc
-.include ../build/rtl/cusp_wake.spice
+.include sequencer.inc
 
 Vdda vdda 0 {vdd}
 Vccd vccd 0 {vccd}
 Vref vref 0 {vdd}
 Xiref ibias vref 0 bench_iref
 
-* 25 MHz management clock, reset released, power-down released at trelease
-Vclk clk_src 0 pulse(0 {vccd} 10n 1n 1n 19n 40n)
-Rclk clk_src clk 50
-Vrst rst_src 0 {vccd}
-Rrst rst_src rst_n 50
+* power-down released at trelease
 Vpd pd_src 0 pwl(0 {vccd} {trelease} {vccd} {trelease+2n} 0)
-Rpd pd_src pd 50
 
 * bus held at one level through the wake, +/-1.5 V
 Ba a_src 0 v={vcm+0.75*bus}
@@ -24,7 +19,6 @@ Bb b_src 0 v={vcm-0.75*bus}
 Ra a_src a 50
 Rb b_src b 50
 
-Xsequencer clk rst_n pd en hold ready vccd 0 cusp_wake
 Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 

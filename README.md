@@ -1,0 +1,85 @@
+# cusp-receiver
+
+cusp-receiver is the differential line receiver of the wired management port on an optical-link transceiver chip. It is a SKY130 hard macro that receives a multidrop bus (A, B, common mode -2 V to +7 V) and gives a 1.8 V logic bit (RO) at 25 Mb/s. It powers down to well under 2 uA and wakes in about 1.3 us under the control of a small sequencer.
+
+A res_high_po network divides each bus wire by about 13 toward a common node (VCM) that a class-AB follower holds near VDDA/2, so the whole bus range lands inside the 3.3 V analog supply. Two resistively loaded NMOS pairs amplify the difference and set the level at the comparator's input, a self-biased complementary (Bazes) comparator decides, and its two outputs drive a level shifter to RO and a pair of resistive feedback tees back into the network. The hysteresis is therefore a resistor ratio times VDDA.
+
+```
+ A --[Rin 54k]--+-- INP --> preamp --> Bazes comparator --+--> OUT/OUTB --> level shifter --> RO
+                |  (stage 1, stage 2)   + nor outputs     |                 + hold gate
+     VDDA-[sw]-[Rup 24k]                                  |
+                |-[Rg 6k]-- VCM <-- class-AB follower     +--> feedback tee (120k, 120k, 2k) --> INP/INN
+ B --(mirror image to INN)
+ IBIAS --> bias, EN level shifter, power-down switches, VCM pre-charge
+ CLK, RST_N, PD --> cusp_wake sequencer --> EN, HOLD, READY
+```
+
+## Results
+
+All figures below come from `signoff run signoff/cusp_receiver.toml` on the schematic netlists (no block is drawn yet), at the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, res and cap high), ss_hot (3.0 V, 105 C, res and cap high) and ff_hot (3.6 V, 105 C, res and cap low), with VCCD at 1.8, 1.62 and 1.98 V. The specification asks for extracted layout on several rows, so those rows are not signed off until the core is drawn (see `signoff/pending`).
+
+| Row | Limit | Worst, schematic | Where | Status |
+|---|---|---|---|---|
+| Propagation delay, +/-1.5 V, 25 Mb/s, either edge | at most 20 ns | 7.14 ns | ss_hot, common mode 7 V | met on the schematic; extracted layout pending |
+| Pulse-width distortion | at most 4 ns | 0.11 ns | ss_hot, 7 V | met on the schematic; extracted layout pending |
+| Delay at 50 Mb/s (stretch) | at most 10 ns | 5.17 ns | tt, 7 V | met on the schematic |
+| Rising threshold | at most 200 mV | 25.0 mV | ss_cold, -2 V | met |
+| Falling threshold | at least -200 mV | -24.7 mV | ss_cold, -2 V | met |
+| Rising threshold, 30 mismatch samples | at most 200 mV | 71.9 mV | tt, 7 V | met |
+| Falling threshold, 30 mismatch samples | at least -200 mV | -141.3 mV | tt, 7 V | met |
+| Hysteresis | 25 to 100 mV | 35.8 mV (largest 49.7 mV) | ff_hot, -2 V | met on the schematic; extracted layout pending |
+| Hysteresis change, -40 to 105 C | at most 20 % | 15.0 % | ff_hot, 3.6 V | met on the schematic; extracted layout pending |
+| Wake-up to a correct bit | at most 2 us | 1.33 us | ss_cold | met |
+| Active VDDA current, 25 Mb/s | at most 1.6 mA | 0.458 mA | tt | met |
+| Power-down current, VDDA, VCCD and IBIAS | at most 2 uA | 0.575 uA | ff_hot | met |
+| Bit errors, PRBS-7, +/-0.3 V, from power-down | 0 | 0 of 131 | every corner, -2 V and 7 V | met |
+| VCM impedance peaking | at most 3 dB | 1.43 dB | ff_hot | met |
+| Comparator start-up | at most 1 us | 0.035 us | ss_cold | met |
+| Comparator window margin (project row) | at least 100 mV | 168 mV | ss_cold | met |
+| VCM shift with the bus at -2 V and 7 V (project row) | at most 100 mV | 65.7 mV | ff_hot | met |
+| RO dips in a wake with the bus high (project row) | 0 | 0 | every corner | met |
+| RO low glitches with VDDA or VCCD late (project row) | 0 | 0 | every corner | met |
+| Model delay error, model jitter, sequencer bench, reset test, flow | | not built | | pending |
+
+The whole run took 8 min 44 s of wall time on 8 cores (65 CPU minutes).
+
+## Set-up and use
+
+The tools come with the machine: ngspice, Yosys, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+
+Run the main job, the function bench at the typical corner (PRBS-7 from power-down through the wake, with the synthesised sequencer as transistors):
+
+    make function
+
+Pass the tests (installs pytest and NumPy from PyPI, then runs the measurement tests):
+
+    make test
+
+`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds the sequencer netlist, runs the tests and the whole sign-off, and prints `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| A, B | input | bus, -2 V to +7 V | Bus wires. Each pin touches only res_high_po bodies. |
+| RO | output | VCCD | High when A - B is above the rising threshold. High in power-down, during the wake, and while out and outb are both low (VDDA absent). |
+| EN | input | VCCD | Enable from the sequencer, high to run. Read as power-down when VCCD is absent. |
+| HOLD | input | VCCD | Forces RO high. |
+| IBIAS | input | VDDA | 10 uA reference current sunk by the macro, opened in power-down. |
+| VDDA | supply | 3.0 to 3.6 V | Analog supply. |
+| VCCD | supply | 1.62 to 1.98 V | Logic supply. |
+| VSS | ground | | One ground for both domains. |
+
+The sequencer `cusp_wake` (CLK, RST_N, PD, EN, HOLD, READY) counts 32 cycles of the 25 MHz management clock after PD is released, then drops HOLD and raises READY. PD must be held high (or RST_N low) until VDDA is within its range. Otherwise the sequencer can release RO while the analog blocks are still unpowered.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuit/ | One SPICE subcircuit a block: network, follower, preamp, comparator, bias, output, the core and the top. |
+| rtl/, flow/ | The wake sequencer and its Yosys script. |
+| bench/ | ngspice testbenches, one a figure group. |
+| tools/ | gm/ID tables, PRBS source, bit-error and drift measurements, the netlist writer. |
+| tests/ | pytest tests of the tools, with inputs in tests/cases/. |
+| signoff/ | The configuration, the locked limits and the pending list. |
+| doc/ | Design review table and design failure notes. |
