@@ -1,6 +1,6 @@
 .subckt cusp_network A B INP INN VCM OUT OUTB PDH VDDA VSS
 
-* a side: rin 54k, nine 6k units in series
+* a side: rin 54k, nine 6k units in series, about 1 ns of distributed delay
 XRA1 A ra1 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XRA2 ra1 ra2 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XRA3 ra2 ra3 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
@@ -23,7 +23,7 @@ XGA8 ga7 ga8 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XGA9 ga8 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 
 * a side: rup 24k lift, four units behind the power-down switch
-XSA upa PDH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XSA upa PDH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ about 1k on, under 4% of rup
 XUA1 upa ua1 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XUA2 ua1 ua2 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XUA3 ua2 ua3 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
@@ -57,7 +57,7 @@ XGB7 INN gb7 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XGB8 gb7 gb8 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XGB9 gb8 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 
-XSB upb PDH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XSB upb PDH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ as xsa
 XUB1 upb ub1 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XUB2 ub1 ub2 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XUB3 ub2 ub3 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
@@ -69,7 +69,7 @@ XFB3 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XFB4 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XFB5 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 
-* input node wiring to the preamp gates
+* input node wiring to the preamp gates, estimated
 Cwire_inp INP VSS 20f
 Cwire_inn INN VSS 20f
 .ends
