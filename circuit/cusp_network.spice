@@ -23,7 +23,7 @@ XGA8 ga7 ga8 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XGA9 ga8 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 
 * a side: rup 24k lift, four units behind the power-down switch
-XSA upa PDH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ about 1k on, under 4% of rup
+XSA upa PDH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 1.8k on at tt, 7% of rup, counted in the lift
 XUA1 upa ua1 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XUA2 ua1 ua2 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XUA3 ua2 ua3 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
