@@ -5,13 +5,14 @@ cusp-receiver supply sequencing, one supply late, bus high
 .include receiver.inc
 .include ../build/rtl/cusp_wake.spice
 
-* late = 0: vdda ramps after vccd; late = 1: vccd ramps after vdda
-Vdda vdda 0 pwl(0 {late*vdd} 0.5u {late*vdd} {tup} {vdd})
-Vccd vccd 0 pwl(0 {(1-late)*vccd} 0.5u {(1-late)*vccd} {tup} {vccd})
-Vref vref 0 pwl(0 {late*vdd} 0.5u {late*vdd} {tup} {vdd})
+* late = 0: vdda ramps after vccd; late = 1: vccd ramps after vdda; late = 2: vdda never comes
+.param vdda_first={late == 1 ? 1 : 0} vdda_last={late == 2 ? 0 : 1} vccd_first={late == 1 ? 0 : 1}
+Vdda vdda 0 pwl(0 {vdd*vdda_first} 0.5u {vdd*vdda_first} {tup} {vdd*vdda_last})
+Vccd vccd 0 pwl(0 {vccd*vccd_first} 0.5u {vccd*vccd_first} {tup} {vccd})
+Vref vref 0 pwl(0 {vdd*vdda_first} 0.5u {vdd*vdda_first} {tup} {vdd*vdda_last})
 Xiref ibias vref 0 bench_iref
 
-* the system holds pd high until both supplies are up, and its drivers follow vccd
+* pd is held high until 2 us, after both supplies are up, and its drivers follow vccd
 Bclk clk_src 0 v=v(vccd)*v(clk_unit)
 Vclk clk_unit 0 pulse(0 1 10n 1n 1n 19n 40n)
 Rclk clk_src clk 50
@@ -31,12 +32,12 @@ Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 
 * ro is judged from the time vccd is within its range until the wake is over
-.meas tran ro_min_v min v(ro) from={tup} to=3.6u
+.meas tran ro_min_v min v(ro) from={tup} to=4u
 .meas tran ro_low_glitches param='ro_min_v < vccd/2 ? 1 : 0'
 .meas tran tready when v(ready)={vccd/2} rise=1
 .meas tran ready_us param='tready*1e6'
 * the kit flip-flops need steps of 0.2 ns at most: 1 ns steps lost or added counts at ff_hot
 .option method=gear
-.tran 0.2n 3.6u
+.tran 0.2n 4u
 .save v(ro) v(ready) v(vccd)
 .end

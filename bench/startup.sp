@@ -25,7 +25,7 @@ Xfollower vcm enh pdh nbias vdda 0 cusp_follower
 Xnetwork a b inp inn vcm out outb pdh vdda 0 cusp_network
 Xpreamp inp inn outp outn pdh vdda 0 cusp_preamp
 Xcomparator outp outn out outb enh pdh vdda_cmp 0 cusp_comparator
-Xoutput out outb 0 ro vccd 0 cusp_output
+Xoutput out outb 0 enh ro vccd 0 cusp_output
 Xload ro vccd 0 bench_load
 
 * gear, because trapezoidal steps ring on the ammeter current

@@ -78,16 +78,23 @@ the run that covers the case. A project row is a ``[[spec]]`` row of
      - With VDDA absent, out and outb both sit at 0 V and the output level
        shifter keeps an undefined state.
      - moderate
-     - The output stage reads out and outb both low as RO high, and the EN
-       level shifter reads power-down without VCCD.
-     - Project row supply_sequencing (sequencing bench, VDDA late and VCCD
-       late, no low glitch on RO).
+     - The output stage forces RO high whenever ENH (the VDDA-level enable)
+       is low, which covers power-down and a missing VDDA, and the EN level
+       shifter reads power-down without VCCD. A first version that read out
+       and outb both low as RO high failed at ss_cold, because the bus lifts
+       both to about 0.8 V through the network with VDDA absent.
+     - Project row supply_sequencing (sequencing bench, VDDA late, VCCD
+       late and VDDA absent with the sequencer released, no low glitch on
+       RO).
    * - DR11
      - VCCD up, PD low and the sequencer running while VDDA is still 0 V:
        READY rises and HOLD falls before the analog blocks can work, so a
        late VDDA ramp can pull RO low while READY claims a valid bit.
      - moderate
-     - PD must be held high (or RST_N low) until VDDA is within its range.
-       The rule is given with the ports in the datasheet.
-     - Project row supply_sequencing, VDDA-late case, with PD released only
-       after VDDA is up.
+     - PD must be held high (or RST_N low) until VDDA is within its range,
+       a rule given with the ports. While VDDA is absent RO stays high (the
+       DR10 fix), but during the ramp itself the analog blocks are outside
+       their range.
+     - Project row supply_sequencing: VDDA late with PD released after the
+       ramp (late = 0), and VDDA absent with the sequencer released
+       (late = 2).

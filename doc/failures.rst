@@ -32,3 +32,17 @@ The first startup bench read a comparator current with a triangular ripple of
 about 10% at the 1 ns step, so the 95% crossing came at the end of the run.
 The ripple was trapezoidal ringing on the ammeter's branch current, not the
 circuit. The startup and window benches run Gear's method.
+
+RO fell with VDDA absent at ss_cold
+-----------------------------------
+
+A run of the sequencing bench with VDDA held at 0 V, the bus high and the
+sequencer released (ss_cold) showed RO falling to 0 V when HOLD dropped. The
+output stage read RO high only when out and outb were both at 0 V, but with
+VDDA absent the bus current through the network lifts out and outb to about
+0.77 V, clamped by the comparator's PMOS drain junctions. That is too high for
+the minimum thick PMOS pull-up at 1.62 V and -40 C, so the latch kept whatever
+state the operating point gave it. The output stage now forces RO high
+whenever ENH is low, which covers power-down and a missing VDDA, and the
+both-low pull-up was removed. The case stays in the supply_sequencing row as
+late = 2.

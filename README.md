@@ -62,7 +62,7 @@ Pass the tests (installs pytest and NumPy from PyPI, then runs the measurement t
 | Port | Direction | Domain | Function |
 |---|---|---|---|
 | A, B | input | bus, -2 V to +7 V | Bus wires. Each pin touches only res_high_po bodies. |
-| RO | output | VCCD | High when A - B is above the rising threshold. High in power-down, during the wake, and while out and outb are both low (VDDA absent). |
+| RO | output | VCCD | High when A - B is above the rising threshold. High in power-down, during the wake, and while VDDA is absent. |
 | EN | input | VCCD | Enable from the sequencer, high to run. Read as power-down when VCCD is absent. |
 | HOLD | input | VCCD | Forces RO high. |
 | IBIAS | input | VDDA | 10 uA reference current sunk by the macro, opened in power-down. |
@@ -70,7 +70,7 @@ Pass the tests (installs pytest and NumPy from PyPI, then runs the measurement t
 | VCCD | supply | 1.62 to 1.98 V | Logic supply. |
 | VSS | ground | | One ground for both domains. |
 
-The sequencer `cusp_wake` (CLK, RST_N, PD, EN, HOLD, READY) counts 32 cycles of the 25 MHz management clock after PD is released, then drops HOLD and raises READY. PD must be held high (or RST_N low) until VDDA is within its range. Otherwise the sequencer can release RO while the analog blocks are still unpowered.
+The sequencer `cusp_wake` (CLK, RST_N, PD, EN, HOLD, READY) counts 32 cycles of the 25 MHz management clock after PD is released, then drops HOLD and raises READY. PD must be held high (or RST_N low) until VDDA is within its range. RO stays high while VDDA is absent, but a VDDA ramp after the sequencer has released RO passes through levels at which the comparator does not work, and RO can then fall.
 
 ## Layout of the repository
 
