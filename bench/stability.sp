@@ -1,31 +1,10 @@
 cusp follower: output impedance peaking at vcm
 
 .param vdd=3.3 vccd=1.8 vbus=2.5
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include common.inc
 .include ../circuit/cusp_bias.spice
 .include ../circuit/cusp_follower.spice
-
-* one side of the receiver input network, from 6k units
-.subckt unit6k a b vss
-XR a b vss sky130_fd_pr__res_high_po w=2.85 l=51.3
-.ends
-.subckt side pin inp vcm vdda vss
-Xin1 pin n1 vss unit6k
-Xin2 n1 n2 vss unit6k
-Xin3 n2 n3 vss unit6k
-Xin4 n3 n4 vss unit6k
-Xin5 n4 n5 vss unit6k
-Xin6 n5 n6 vss unit6k
-Xin7 n6 n7 vss unit6k
-Xin8 n7 n8 vss unit6k
-Xin9 n8 inp vss unit6k
-Xup1 vdda u1 vss unit6k
-Xup2 u1 u2 vss unit6k
-Xup3 u2 u3 vss unit6k
-Xup4 u3 inp vss unit6k
-Xg inp vcm vss unit6k
-.ends
+.include ../circuit/cusp_network.spice
 
 * supplies and reference
 Vdda vdda 0 {vdd}
@@ -39,8 +18,11 @@ Vbusa srca 0 {vbus}
 Ra srca pina 50
 Vbusb srcb 0 {vbus}
 Rb srcb pinb 50
-Xsidea pina inpa vcm vdda 0 side
-Xsideb pinb inpb vcm vdda 0 side
+
+* the network, with the comparator's outputs in one decided state
+Vout out 0 0
+Voutb outb 0 {vdd}
+Xnetwork pina pinb inpa inpb vcm out outb pdh vdda 0 cusp_network
 
 * running from the start
 Ven srcen 0 {vccd}
