@@ -20,8 +20,8 @@ All figures below come from `signoff run signoff/cusp_receiver.toml` on the sche
 
 | Row | Limit | Worst, schematic | Where | Status |
 |---|---|---|---|---|
-| Propagation delay, +/-1.5 V, 25 Mb/s, either edge | at most 20 ns | 7.14 ns | ss_hot, common mode 7 V | met on the schematic; extracted layout pending |
-| Pulse-width distortion | at most 4 ns | 0.11 ns | ss_hot, 7 V | met on the schematic; extracted layout pending |
+| Propagation delay, +/-1.5 V, 25 Mb/s, either edge | at most 20 ns | 7.13 ns | ss_hot, common mode 7 V | met on the schematic; extracted layout pending |
+| Pulse-width distortion | at most 4 ns | 0.10 ns | ss_hot, 7 V | met on the schematic; extracted layout pending |
 | Delay at 50 Mb/s (stretch) | at most 10 ns | 5.17 ns | tt, 7 V | met on the schematic |
 | Rising threshold | at most 200 mV | 25.0 mV | ss_cold, -2 V | met |
 | Falling threshold | at least -200 mV | -24.7 mV | ss_cold, -2 V | met |
@@ -33,15 +33,15 @@ All figures below come from `signoff run signoff/cusp_receiver.toml` on the sche
 | Active VDDA current, 25 Mb/s | at most 1.6 mA | 0.458 mA | tt | met |
 | Power-down current, VDDA, VCCD and IBIAS | at most 2 uA | 0.575 uA | ff_hot | met |
 | Bit errors, PRBS-7, +/-0.3 V, from power-down | 0 | 0 of 131 | every corner, -2 V and 7 V | met |
-| VCM impedance peaking | at most 3 dB | 1.43 dB | ff_hot | met |
+| VCM impedance peaking | at most 3 dB | 1.40 dB | ff_hot | met |
 | Comparator start-up | at most 1 us | 0.035 us | ss_cold | met |
 | Comparator window margin (project row) | at least 100 mV | 168 mV | ss_cold | met |
-| VCM shift with the bus at -2 V and 7 V (project row) | at most 100 mV | 65.7 mV | ff_hot | met |
+| VCM shift with the bus at -2 V and 7 V (project row) | at most 100 mV | 64.5 mV | ff_hot | met |
 | RO dips in a wake with the bus high (project row) | 0 | 0 | every corner | met |
-| RO low glitches with VDDA or VCCD late (project row) | 0 | 0 | every corner | met |
+| RO low glitches with VDDA late, VCCD late, or VDDA absent (project row) | 0 | 0 | every corner | met |
 | Model delay error, model jitter, sequencer bench, reset test, flow | | not built | | pending |
 
-The whole run took 8 min 44 s of wall time on 8 cores (65 CPU minutes).
+The table comes from `.ci/run` on commit 8d591ff in a fresh clone: the sign-off took 595 s and the whole of `.ci/run` 649 s of wall time on 8 cores.
 
 ## Set-up and use
 
