@@ -8,9 +8,9 @@ XMP2 CO INN TP VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 
 
 * self-biased tails, with series power-down switches
 XMTN TN VB SN VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ matched to the pairs so the window centres near 0.45 vdda
-XMSN SN ENH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2 $ switch, under 50 mV
+XMSN SN ENH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2 $ switch, 30 mV decided at tt (window bench)
 XMTP TP VB SP VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=12 as=12 pd=41.2 ps=41.2
-XMSP SP PDH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=24 as=24 pd=81.2 ps=81.2 $ switch, under 50 mV
+XMSP SP PDH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=24 as=24 pd=81.2 ps=81.2 $ switch, 46 mV decided at tt (window bench)
 
 * power-down presets: bias and output nodes both to vdda
 * the preamp outputs sit at vdda in power-down, so both nmos inputs are on and
@@ -18,7 +18,7 @@ XMSP SP PDH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=24 as=24 pd=81.
 XMPV VB ENH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMPC CO ENH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* outb = nor(co, pdh), pmos 4:1 for the series pair, edges within 0.2 ns
+* outb = nor(co, pdh), pmos four times the nmos for the series pair
 XMB1 nb1 PDH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
 XMB2 OUTB CO nb1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
 XMB3 OUTB CO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2

@@ -1,6 +1,6 @@
 .subckt cusp_network A B INP INN VCM OUT OUTB PDH VDDA VSS
 
-* a side: rin 54k, nine 6k units in series, about 1 ns of distributed delay
+* a side: rin 54k, nine 6k units in series
 XRA1 A ra1 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XRA2 ra1 ra2 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XRA3 ra2 ra3 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4

@@ -1,6 +1,6 @@
 # cusp-receiver
 
-cusp-receiver is the differential line receiver of the wired management port on an optical-link transceiver chip. It is a SKY130 hard macro that receives a multidrop bus (A, B, common mode -2 V to +7 V) and gives a 1.8 V logic bit (RO) at 25 Mb/s. It powers down to well under 2 uA and wakes in about 1.3 us under the control of a small sequencer.
+cusp-receiver is the differential line receiver of the wired management port on an optical-link transceiver chip. It is a SKY130 hard macro that receives a multidrop bus (A, B, common mode -2 V to +7 V) and gives a 1.8 V logic bit (RO) at 25 Mb/s. It powers down to microamps and wakes on command under the control of a small sequencer, with the figures given under Results.
 
 A res_high_po network divides each bus wire by about 13 toward a common node (VCM) that a class-AB follower holds near VDDA/2, so the whole bus range lands inside the 3.3 V analog supply. Two resistively loaded NMOS pairs amplify the difference and set the level at the comparator's input, a self-biased complementary (Bazes) comparator decides, and its two outputs drive a level shifter to RO and a pair of resistive feedback tees back into the network. The hysteresis is therefore a resistor ratio times VDDA.
 
