@@ -34,16 +34,19 @@ Cwoutb woutb 0 10f
 
 .option method=gear
 .tran 1n {tsweep}
-.save v(preamp_cm) i(vwin) v(sweep_src) v(vdda)
+.save v(preamp_cm) v(pair) v(sweep_src) v(vdda)
+Bpair pair 0 v=v(vdda)-v(xwindow.sp)
 
-* the window's edges are where the swept comparator's current falls to half its peak
+* the window's edges are where the swept pair's current falls to half its peak;
+* it is read as the drop on the pmos tail switch, in its linear region, because
+* the gain inverters behind the pair draw supply current of their own
 .control
 run
 meas tran cm find v(preamp_cm) at=2.9u
-meas tran ipeak max i(vwin)
-let half = ipeak / 2
-meas tran tlow when i(vwin)=$&half rise=1
-meas tran thigh when i(vwin)=$&half fall=last
+meas tran drop_peak max v(pair)
+let half = drop_peak / 2
+meas tran tlow when v(pair)=$&half rise=1
+meas tran thigh when v(pair)=$&half fall=last
 let scale = v(vdda)[0] / 3u
 let window_low_v = tlow * scale
 let window_high_v = thigh * scale

@@ -18,10 +18,17 @@ XMSP SP PDH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=24 as=24 pd=81.
 XMPV VB ENH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMPC CO ENH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* outb = nor(co, pdh), pmos four times the nmos for the series pair
+* gain stages: the bazes pair alone gives about 15 V/V, too soft for the
+* hysteresis loop to fold at the network's own threshold
+XMI1 CI1 CO VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2
+XMI2 CI1 CO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMI3 CI2 CI1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2
+XMI4 CI2 CI1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* outb = nor(ci2, pdh), pmos four times the nmos for the series pair
 XMB1 nb1 PDH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
-XMB2 OUTB CO nb1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
-XMB3 OUTB CO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMB2 OUTB CI2 nb1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
+XMB3 OUTB CI2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMB4 OUTB PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * out = nor(outb, pdh), so both outputs sit low in power-down
@@ -30,6 +37,4 @@ XMO2 OUT OUTB no1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=1
 XMO3 OUT OUTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMO4 OUT PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-Cwire_out OUT VSS 10f
-Cwire_outb OUTB VSS 10f
 .ends

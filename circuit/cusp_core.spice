@@ -2,6 +2,4 @@
 Xnetwork A B INP INN VCM OUT OUTB PDH VDDA VSS cusp_network
 Xpreamp INP INN OUTP OUTN PDH VDDA VSS cusp_preamp
 Xcomparator OUTP OUTN OUT OUTB ENH PDH VDDA VSS cusp_comparator
-Cwire_outp OUTP VSS 15f
-Cwire_outn OUTN VSS 15f
 .ends

@@ -68,8 +68,4 @@ XFB2 teeb INN VSS sky130_fd_pr__res_high_po w=0.35 l=119.6
 XFB3 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XFB4 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XFB5 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-
-* input node wiring to the preamp gates, estimated
-Cwire_inp INP VSS 20f
-Cwire_inn INN VSS 20f
 .ends

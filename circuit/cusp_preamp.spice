@@ -10,8 +10,8 @@ XMR NBP NBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11
 XMRO NBP PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ holds the tails off
 
 * stage 1: wide pair for headroom at ss cold with the bus at -2 v, 24 um2 for offset
-XM1 D1P INP T1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=14.4 as=14.4 pd=49.2 ps=49.2 $ 2.1 uA/um, gm/ID near 10 at vsb 0.5 (tables, l 1)
-XM2 D1N INN T1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=14.4 as=14.4 pd=49.2 ps=49.2
+XM1 D1P INP T1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1.5 ad=28.8 as=28.8 pd=97.2 ps=97.2
+XM2 D1N INN T1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1.5 ad=28.8 as=28.8 pd=97.2 ps=97.2
 XMT1 T1 NBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2 $ four times the replica, its drain at 0.30 v at ss_cold with the bus at -2 v (window bench)
 
 * stage 1 loads: 20k, 1 v drop at tt
@@ -25,8 +25,8 @@ XL3N l2n l3n VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XL4N l3n D1N VSS sky130_fd_pr__res_high_po w=2.85 l=17
 
 * stage 2
-XM3 OUTP D1P T2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2 $ 6 uA/um, past the tables' gm/ID 8 point: small gate keeps stage 1's pole high
-XM4 OUTN D1N T2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2
+XM3 OUTP D1P T2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=9.6 as=9.6 pd=33.2 ps=33.2
+XM4 OUTN D1N T2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=9.6 as=9.6 pd=33.2 ps=33.2
 XMT2 T2 NBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2 $ 100 uA
 
 * stage 2 loads: 39k, a 1.6 v drop at ss_cold puts the outputs in the comparator window
