@@ -1,4 +1,4 @@
-* receiver running from 1.2 us; the differential input holds at -span and
+* enable at 20 ns and hold released at 1.2 us; the differential input holds at -span and
 * -span/2, crosses the rising threshold slowly from first_rise to last_rise,
 * holds at span/2 and span, then crosses the falling threshold the same way
 .param tstart=1.5u tfast=0.3u thold=0.3u tslow=4u span=0.4
@@ -27,7 +27,3 @@ Bb b_src 0 v={vcm}-0.5*v(diff)
 Ra a_src a 50
 Rb b_src b 50
 Bprobe ab 0 v=v(a)-v(b)
-Bnet dnet 0 v=v(xdut.xcore.inp)-v(xdut.xcore.inn)
-
-Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
-Xload ro vccd 0 bench_load

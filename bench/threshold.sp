@@ -3,84 +3,10 @@ cusp-receiver settled differential thresholds and hysteresis
 .include common.inc
 .include receiver.inc
 .include sweep.inc
-.save v(ab) v(ro) v(dnet) v(vccd)
+.include sweep_receiver.inc
 
-* a coarse pass finds both thresholds, then a second pass crosses each one at
-* 2 mV/us, slow enough that the reading is the settled fold of the loop
 .control
-set tstart = 1.5u
-set tfast = 0.3u
-set thold = 0.3u
-tran 2n 12u
-let half = v(vccd)[0] / 2
-set half = "$&half"
-meas tran coarse_rise find v(ab) when v(ro)=$half td=$tstart rise=1
-meas tran coarse_fall find v(ab) when v(ro)=$half td=$tstart fall=1
-
-let lead = 0.02
-let lag = 0.004
-let first_rise = coarse_rise - lead
-let last_rise = coarse_rise + lag
-let first_fall = coarse_fall + lead
-let last_fall = coarse_fall - lag
-let tslow = (lead + lag) / 2e3
-let rise_from = $tstart + 2 * $tfast + $thold
-let rise_to = rise_from + tslow
-let fall_from = rise_to + 3 * $tfast + 2 * $thold
-let fall_to = fall_from + tslow
-let tend = fall_to + $tfast
-let t_low = $tstart - 10n
-let t_low_half = $tstart + $tfast + $thold - 10n
-let t_high_half = rise_to + $tfast + $thold - 10n
-let t_high = rise_to + 2 * $tfast + 2 * $thold - 10n
-set tend = "$&tend"
-set rise_from = "$&rise_from"
-set rise_to = "$&rise_to"
-set fall_from = "$&fall_from"
-set fall_to = "$&fall_to"
-set t_low = "$&t_low"
-set t_low_half = "$&t_low_half"
-set t_high_half = "$&t_high_half"
-set t_high = "$&t_high"
-alterparam first_rise = $&first_rise
-alterparam last_rise = $&last_rise
-alterparam first_fall = $&first_fall
-alterparam last_fall = $&last_fall
-alterparam tslow = $&tslow
-reset
-tran 2n $tend
-
-* the crossings must fall inside the slow windows
-meas tran trise when v(ro)=$half td=$tstart rise=1
-meas tran tfall when v(ro)=$half td=$tstart fall=1
-if trise < $rise_from or trise > $rise_to or tfall < $fall_from or tfall > $fall_to
-  echo threshold: a crossing fell outside its slow window
-  quit 1
-end
-meas tran vrise find v(ab) at=trise
-meas tran vfall find v(ab) at=tfall
-
-* network's own hysteresis: inp - inn in each held output state, each line
-* taken through two holds and extrapolated to a balanced bus
-meas tran ab_low find v(ab) at=$t_low
-meas tran net_low find v(dnet) at=$t_low
-meas tran ab_low_half find v(ab) at=$t_low_half
-meas tran net_low_half find v(dnet) at=$t_low_half
-meas tran ab_high_half find v(ab) at=$t_high_half
-meas tran net_high_half find v(dnet) at=$t_high_half
-meas tran ab_high find v(ab) at=$t_high
-meas tran net_high find v(dnet) at=$t_high
-let slope_low = (net_low_half - net_low) / (ab_low_half - ab_low)
-let slope_high = (net_high - net_high_half) / (ab_high - ab_high_half)
-let zero_low = net_low - slope_low * ab_low
-let zero_high = net_high - slope_high * ab_high
-
-let vth_rise_mv = vrise * 1e3
-let vth_fall_mv = vfall * 1e3
-let hysteresis_mv = (vrise - vfall) * 1e3
-let offset_mv = (vrise + vfall) * 0.5e3
-let network_hysteresis_mv = 2e3 * (zero_high - zero_low) / (slope_low + slope_high)
-let hysteresis_error_pct = 100 * abs(hysteresis_mv - network_hysteresis_mv) / network_hysteresis_mv
-print vth_rise_mv vth_fall_mv hysteresis_mv offset_mv network_hysteresis_mv hysteresis_error_pct
+set temperatures = ( 999 )
 .endc
+.include settled.inc
 .end

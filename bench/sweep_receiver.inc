@@ -1,0 +1,6 @@
+* decision as a share of its swing, and the network's differential output
+Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
+Xload ro vccd 0 bench_load
+Bdecide decide 0 v=v(ro)/v(vccd)
+Bnet dnet 0 v=v(xdut.xcore.inp)-v(xdut.xcore.inn)
+.save v(ab) v(decide) v(dnet)
