@@ -13,9 +13,9 @@ deps:
 
 wake: build/rtl/cusp_wake.spice
 
-build/rtl/cusp_wake.json: rtl/cusp_wake.sv flow/synth_wake.ys
+build/rtl/cusp_wake.json: rtl/cusp_wake.sv flow/synth_wake.tcl
 	mkdir -p build/rtl
-	TMPDIR=/tmp $(YOSYS) -q -l build/rtl/synth_wake.log flow/synth_wake.ys
+	TMPDIR=/tmp $(YOSYS) -q -l build/rtl/synth_wake.log -c flow/synth_wake.tcl
 
 build/rtl/cusp_wake.spice: build/rtl/cusp_wake.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< -o $@

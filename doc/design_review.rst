@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each fault below was shown with a failing case,
-and the plan was changed before any circuit was drawn. The last column names
-the run that covers the case. A project row is a ``[[spec]]`` row of
+and the plan was changed before any circuit was drawn. The first cut of the
+circuit was then reviewed in the same way, by reading its netlists and
+running its benches with changed sweep times and extra probes (R1 to R4).
+The last column names the run that covers the case. A project row is a ``[[spec]]`` row of
 ``signoff/cusp_receiver.toml`` outside the locked limits.
 
 .. list-table::
@@ -98,3 +100,37 @@ the run that covers the case. A project row is a ``[[spec]]`` row of
      - Project row supply_sequencing: VDDA late with PD released after the
        ramp (late = 0), and VDDA absent with the sequencer released
        (late = 2).
+   * - R1
+     - Threshold bench at ff_hot, bus at -2 V. The Bazes output moved at
+       about 15 V/V of the preamp output, so the decision loop was soft and
+       folded before the input reached the network's threshold. Settled
+       hysteresis was 59% to 87% of the network's own value, and the swept
+       reading depended on the ramp time (35.8, 32.0 and 30.5 mV with 4, 16
+       and 64 us ramps at ff_hot).
+     - serious
+     - Two inverters between the Bazes output and the NOR gates raise the
+       loop gain. The threshold, drift and core benches cross each threshold
+       at 2 mV/us after a coarse pass, which reads the settled fold.
+     - Project rows hysteresis_settling (threshold bench, every corner) and
+       hysteresis_settling_temperature (drift bench, -40, 27 and 105 C at
+       3.0, 3.3 and 3.6 V), each at most 5%; hysteresis,
+       hysteresis_temperature and core_hysteresis read settled thresholds.
+   * - R2
+     - Thirty mismatch samples at tt gave an offset sigma of 34 mV at the
+       bus, nearly all from the preamp's first pair (24 by 1 um).
+     - moderate
+     - First pair 48 by 1.5 um and second pair 16 by 1 um.
+     - Project row offset_sigma (threshold bench, 30 samples, sigma at most
+       25 mV).
+   * - R3
+     - The sequencer's synthesis script and netlist writer named this
+       machine's kit folder, so a machine with the kit elsewhere would fail.
+     - minor
+     - Both take the kit from ``$PDK_ROOT``, and fail when it is unset.
+     - The clean-clone CI run; the netlist writer's tests.
+   * - R4
+     - Power-down current is worst at fs, 3.6 V, 105 C (0.65 uA against
+       0.58 uA at ff_hot), where PMOS leakage leads.
+     - minor
+     - None needed against 2 uA.
+     - The crossings run (``make crossings``).

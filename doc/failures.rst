@@ -46,3 +46,30 @@ state the operating point gave it. The output stage now forces RO high
 whenever ENH is low, which covers power-down and a missing VDDA, and the
 both-low pull-up was removed. The case stays in the supply_sequencing row as
 late = 2.
+
+Soft decision loop read short of the network's hysteresis
+---------------------------------------------------------
+
+Threshold runs with ramps of 4, 16 and 64 us at ff_hot read 35.8, 32.0 and
+30.5 mV of hysteresis, against 52 mV that the feedback network alone gives at
+3.6 V. The Bazes output moved at about 15 V/V of the preamp output, so OUTB
+began to move and feed back through the tee well before the loop snapped, and
+the loop folded early. The swept bench also read past the fold by an amount
+that depended on the ramp time. Two inverters now sit between the Bazes
+output and the NOR gates, and the benches find each threshold in a coarse
+pass and then cross it at 2 mV/us. With one inverter the settled hysteresis
+at ff_hot was still 11% short of the network's value; with two it is within
+1.6% at every corner (threshold bench, schematic). Crossing at 0.5 mV/us, four
+times slower, moved the hysteresis by at most 0.2% at any corner (threshold
+bench, schematic, bus at -2, 2.5 and 7 V).
+
+Window bench read the gain inverters' current
+---------------------------------------------
+
+After the inverters were added, the window bench at ss_cold read a window of
+1.23 to 1.32 V and a margin of 30 mV. The bench took the window's edges from
+the swept comparator's supply current, which now held the inverters'
+crossover current as the Bazes output passed their threshold. The bench now
+reads the drop on the Bazes PMOS tail switch, which carries the pair's
+current alone, and the margin at ss_cold is 195 mV. The startup bench reads
+the comparator's current the same way.

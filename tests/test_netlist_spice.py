@@ -1,5 +1,6 @@
 import copy
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -85,3 +86,15 @@ def test_missing_json_fails(tmp_path):
     result = run(tmp_path / "absent.json", tmp_path / "out.spice")
     assert result.returncode != 0
     assert "cannot read" in result.stderr
+
+
+@pytest.mark.parametrize("pdk_root", [None, "/nokit"])
+def test_missing_kit_fails(tmp_path, pdk_root):
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    if pdk_root:
+        env["PDK_ROOT"] = pdk_root
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "netlist_small.json"),
+                             "-o", str(tmp_path / "out.spice")], capture_output=True, text=True, env=env)
+    assert result.returncode != 0
+    assert "error" in result.stderr
+    assert not (tmp_path / "out.spice").exists()

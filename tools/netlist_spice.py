@@ -3,11 +3,12 @@
 
 import argparse
 import json
+import os
 import re
 import sys
 from pathlib import Path
 
-KIT_SPICE = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELL_PREFIX = "sky130_fd_sc_hd__"
 SUPPLY_PINS = {"VPWR": "VCCD", "VPB": "VCCD", "VGND": "VSS", "VNB": "VSS"}
 CONSTANT_NETS = {"0": "VSS", "1": "VCCD"}
@@ -177,17 +178,22 @@ def main(argv=None):
     parser.add_argument("json", help="netlist from Yosys write_json")
     parser.add_argument("-o", "--out", required=True, help="SPICE file to write")
     parser.add_argument("--top", help="module to convert (default: the one marked top)")
-    parser.add_argument("--cells", default=str(KIT_SPICE), help="kit cell SPICE, read for pin order")
+    parser.add_argument("--cells", help="kit cell SPICE, read for pin order (default: under $PDK_ROOT)")
     args = parser.parse_args(argv)
 
     try:
+        cells = args.cells
+        if cells is None:
+            if not os.environ.get("PDK_ROOT"):
+                raise NetlistError("PDK_ROOT is not set and no --cells was given")
+            cells = str(Path(os.environ["PDK_ROOT"]) / KIT_SPICE)
         try:
             netlist = json.loads(Path(args.json).read_text())
         except OSError as error:
             raise NetlistError(f"cannot read {args.json}: {error}") from error
         except json.JSONDecodeError as error:
             raise NetlistError(f"{args.json} is not JSON: {error}") from error
-        top, ports, lines = convert(netlist, read_cell_pins(args.cells), args.top)
+        top, ports, lines = convert(netlist, read_cell_pins(cells), args.top)
     except NetlistError as error:
         print(f"netlist_spice: error: {error}", file=sys.stderr)
         return 1
