@@ -50,9 +50,9 @@ late = 2.
 Soft decision loop read short of the network's hysteresis
 ---------------------------------------------------------
 
-Threshold runs with ramps of 4, 16 and 64 us at ff_hot read 35.8, 32.0 and
-30.5 mV of hysteresis, against 52 mV that the feedback network alone gives at
-3.6 V. The Bazes output moved at about 15 V/V of the preamp output, so OUTB
+The design review's runs of the first threshold bench at ff_hot, with ramps
+of 4, 16 and 64 us, read 35.8, 32.0 and 30.5 mV of hysteresis. The feedback
+network alone gives 48.5 mV there (threshold bench, network_hysteresis_mv). The Bazes output moved at about 15 V/V of the preamp output, so OUTB
 began to move and feed back through the tee well before the loop snapped, and
 the loop folded early. The swept bench also read past the fold by an amount
 that depended on the ramp time. Two inverters now sit between the Bazes
