@@ -40,3 +40,12 @@ ci: test signoff pending
 
 clean:
 	rm -rf build/rtl build/tables build/signoff
+
+.PHONY: layout
+layout: build/layout/cusp_core.gds doc/plots/core_layout.png
+
+build/layout/cusp_core.gds: layout/cusp_core.py
+	$(PYTHON) layout/cusp_core.py -o $@
+
+doc/plots/core_layout.png: build/layout/cusp_core.gds layout/render.py
+	"$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module}" layout/render.py $< $@

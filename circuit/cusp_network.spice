@@ -29,12 +29,14 @@ XUA2 ua1 ua2 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XUA3 ua2 ua3 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XUA4 ua3 INP VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 
-* a side: hysteresis tee, narrow 120k arms, 2k leg of three wide units so its heads track rin
-XFA1 OUT teea VSS sky130_fd_pr__res_high_po w=0.35 l=119.6
-XFA2 teea INP VSS sky130_fd_pr__res_high_po w=0.35 l=119.6
-XFA3 teea VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XFA4 teea VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+* a side: hysteresis tee, narrow 120k arms of two units each, 2k leg of three wide units so its heads track rin
+XFA1 OUT fa1 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFA2 fa1 teea VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFA3 teea fa3 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFA4 fa3 INP VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
 XFA5 teea VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+XFA6 teea VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+XFA7 teea VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 
 * b side, mirror image with outb on the tee
 XRB1 B rb1 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
@@ -63,9 +65,11 @@ XUB2 ub1 ub2 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XUB3 ub2 ub3 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XUB4 ub3 INN VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 
-XFB1 OUTB teeb VSS sky130_fd_pr__res_high_po w=0.35 l=119.6
-XFB2 teeb INN VSS sky130_fd_pr__res_high_po w=0.35 l=119.6
-XFB3 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XFB4 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+XFB1 OUTB fb1 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFB2 fb1 teeb VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFB3 teeb fb3 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFB4 fb3 INN VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
 XFB5 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+XFB6 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+XFB7 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 .ends

@@ -1,0 +1,378 @@
+"""Draws the receiver core (network, preamp, comparator) as the one GDS cell cusp_core.
+
+Devices come from the PDK's own Magic generators; this script places them, draws the
+guard rings and wires every net in channels of met2 tracks joined by met3 risers.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+GRID = 0.005
+TAP, LICON, LI, MCON = (65, 44), (66, 44), (67, 20), (67, 44)
+M1, VIA1, M2, VIA2, M3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
+NWELL, NSDM, PSDM, HVI, HVNTM = (64, 20), (93, 44), (94, 20), (75, 20), (125, 20)
+LABELS = {M2: (69, 5), M3: (70, 5)}
+
+PITCH = 0.7         # met2 tracks
+RISER_PITCH = 1.0   # met3 risers
+MARGIN = 1.2        # band edge to first track
+GAP = 3.0           # between items of a band
+PORTS = "A B OUT OUTB VCM ENH PDH VDDA VSS".split()
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def bounds(cell, layer=None):
+    shapes = [p for p in cell.get_polygons() if layer is None or (p.layer, p.datatype) == layer]
+    if not shapes:
+        return None
+    corners = [p.bounding_box() for p in shapes]
+    return (min(c[0][0] for c in corners), min(c[0][1] for c in corners),
+            max(c[1][0] for c in corners), max(c[1][1] for c in corners))
+
+
+# devices from the pdk's generators
+
+def resistor(width, length, units):
+    kind = {0.35: "0p35", 0.69: "0p69", 2.85: "2p85"}[width]
+    return f"sky130_fd_pr__res_high_po_{kind}", f"l {length} nx {units} guard 0"
+
+
+def transistor(polarity, width, length, fingers):
+    return f"sky130_fd_pr__{polarity}fet_g5v0d10v5", f"w {width} l {length} nf {fingers} guard 0 topc 1 botc 0"
+
+
+def generate(variants, folder):
+    lines = ["proc make {name device params} {",
+             "    load $name -silent",
+             "    box values 0 0 0 0",
+             "    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]",
+             "    gds write $name.gds",
+             "}"]
+    lines += [f"make {name} {device} {{{params}}}" for name, (device, params) in variants.items()]
+    lines.append("quit -noprompt")
+    (folder / "devices.tcl").write_text("\n".join(lines) + "\n")
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "devices.tcl"],
+                   cwd=folder, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, stdin=subprocess.DEVNULL)
+    cells = {}
+    for name in variants:
+        path = folder / f"{name}.gds"
+        if not path.exists():
+            sys.exit(f"magic wrote no {path.name}; see {folder}/devices.tcl")
+        top = gdstk.read_gds(str(path)).top_level()
+        if len(top) != 1 or top[0].references:
+            sys.exit(f"{path.name} is not one flat cell")
+        cells[name] = top[0]
+    return cells
+
+
+# placed items: a cell, its outline and its pins (x, y, net, side)
+
+class Item:
+    def __init__(self, cell, pins):
+        self.cell, self.pins = cell, pins
+        self.x0, self.y0, self.x1, self.y1 = bounds(cell)
+
+
+def array(cell, nets):
+    """A resistor array from the generator; nets gives each unit's (top, bottom) from left to right."""
+    pads = sorted(bounds_of(cell, M1), key=lambda b: (b[1] > 0, b[0]))
+    bottom, top = pads[:len(pads) // 2], pads[len(pads) // 2:]
+    assert len(top) == len(nets), (cell.name, len(top), len(nets))
+    pins = []
+    for (upper, lower), high, low in zip(nets, top, bottom):
+        pins.append(((high[0] + high[2]) / 2, high[3], upper, "up"))
+        pins.append(((low[0] + low[2]) / 2, low[1], lower, "down"))
+    return Item(cell, pins)
+
+
+def bounds_of(cell, layer):
+    return [(*p.bounding_box()[0], *p.bounding_box()[1]) for p in cell.polygons if (p.layer, p.datatype) == layer]
+
+
+def chain(nodes, top_first=True):
+    """(top, bottom) of each unit of a series string that snakes between the two rows of heads."""
+    return [(a, b) if (i % 2 == 0) == top_first else (b, a) for i, (a, b) in enumerate(zip(nodes, nodes[1:]))]
+
+
+def group(name, polarity, devices, cells):
+    """Transistors side by side in one guard ring: p+ taps to VSS for nfets, n+ taps in the n-well to VDDA for pfets."""
+    cell = gdstk.Cell(name)
+    pins, x, placed = [], 0.0, []
+    for variant, (drain, gate, source) in devices:
+        device = cells[variant]
+        x0, y0, x1, y1 = bounds(device)
+        origin = (snap(x - x0), snap(-y0))
+        cell.add(gdstk.Reference(device, origin))
+        placed.append((device, origin))
+        strips = sorted((b for b in bounds_of(device, M1) if b[3] - b[1] > b[2] - b[0]), key=lambda b: b[0])
+        heads = [b for b in bounds_of(device, M1) if b[3] - b[1] <= b[2] - b[0]]
+        for n, strip in enumerate(strips):
+            pins.append((origin[0] + (strip[0] + strip[2]) / 2, origin[1] + strip[1], source if n % 2 == 0 else drain, "down"))
+        gx0, gy0 = min(h[0] for h in heads), min(h[1] for h in heads)
+        gx1, gy1 = max(h[2] for h in heads), max(h[3] for h in heads)
+        box(cell, M1, origin[0] + gx0, origin[1] + gy0, origin[0] + gx1, origin[1] + gy1)
+        pins.append((origin[0] + (gx0 + gx1) / 2, origin[1] + gy1, gate, "up"))
+        x = origin[0] + x1 + 0.6
+
+    # implants over the devices
+    implants = [PSDM] if polarity == "p" else [NSDM, HVNTM]
+    for layer in implants:
+        outlines = [(b[0] + o[0], b[1] + o[1], b[2] + o[0], b[3] + o[1]) for d, o in placed for b in bounds_of(d, layer)]
+        box(cell, layer, min(b[0] for b in outlines), min(b[1] for b in outlines),
+            max(b[2] for b in outlines), max(b[3] for b in outlines))
+
+    # guard ring
+    x0, y0, x1, y1 = bounds(cell)
+    x0, y0, x1, y1 = snap(x0 - 0.3), snap(y0 - 0.3), snap(x1 + 0.3), snap(y1 + 0.3)
+    tap, implant, net = (0.29, PSDM, "VSS") if polarity == "n" else (0.29, NSDM, "VDDA")
+    sides = ((x0 - tap, y0 - tap, x1 + tap, y0), (x0 - tap, y1, x1 + tap, y1 + tap), (x0 - tap, y0, x0, y1), (x1, y0, x1 + tap, y1))
+    for n, (a0, b0, a1, b1) in enumerate(sides):
+        box(cell, TAP, a0, b0, a1, b1)
+        box(cell, implant, a0 - 0.125, b0 - 0.125, a1 + 0.125, b1 + 0.125)
+        horizontal = n < 2
+        if horizontal:
+            box(cell, LI, a0 + 0.06, b0 + 0.06, a1 - 0.06, b1 - 0.06)
+        else:
+            box(cell, LI, a0 + 0.06, b0 - tap + 0.06, a1 - 0.06, b1 + tap - 0.06)
+        start, stop = (a0, a1) if horizontal else (b0, b1)
+        across = (b0 + b1) / 2 if horizontal else (a0 + a1) / 2
+        steps = int((stop - start - 0.8) / 0.34)
+        first = snap((start + stop) / 2 - steps * 0.17)
+        for k in range(steps + 1):
+            along = snap(first + k * 0.34)
+            if horizontal:
+                box(cell, LICON, along - 0.085, across - 0.085, along + 0.085, across + 0.085)
+            else:
+                box(cell, LICON, across - 0.085, along - 0.085, across + 0.085, along + 0.085)
+    for cx in (x0 - tap / 2, x1 + tap / 2):
+        cy = y0 - tap / 2
+        box(cell, MCON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        box(cell, M1, cx - 0.16, cy - 0.16, cx + 0.16, cy + 0.16)
+        pins.append((cx, cy - 0.16, net, "down"))
+    outer = (x0 - tap - 0.185, y0 - tap - 0.185, x1 + tap + 0.185, y1 + tap + 0.185)
+    if polarity == "p":
+        outer = (x0 - tap - 0.33, y0 - tap - 0.33, x1 + tap + 0.33, y1 + tap + 0.33)
+        box(cell, NWELL, *outer)
+    box(cell, HVI, *outer)
+    return Item(cell, pins)
+
+
+def dummy(variant, polarity):
+    rail = "VSS" if polarity == "n" else "VDDA"
+    return variant, (rail, rail, rail)
+
+
+def pair(unit, polarity, first, second):
+    """Two transistors of two units each, common-centroid (d a b b a d), with a dummy at each end."""
+    return [dummy(unit, polarity), (unit, first), (unit, second), (unit, second), (unit, first), dummy(unit, polarity)]
+
+
+# the core
+
+def variants():
+    wide, long_wide = resistor(2.85, 51.4, 28), resistor(2.85, 51.4, 26)
+    return {
+        "rin_rup": wide, "rg_tee": long_wide, "arms": resistor(0.35, 59.8, 10),
+        "loads": resistor(2.85, 51.4, 20), "load_tail1": resistor(2.85, 17, 4), "load_tail2": resistor(2.85, 25, 4),
+        "replica": resistor(0.69, 48, 6),
+        "n_m12": transistor("n", 12, 1.5, 2), "n_m34": transistor("n", 4, 1, 2),
+        "n_mirror": transistor("n", 5, 1, 1), "n_tail": transistor("n", 5, 1, 4), "n_hold": transistor("n", 1, 0.5, 1),
+        "n_bazes": transistor("n", 5, 0.5, 1), "p_bazes": transistor("p", 5, 0.5, 2),
+        "n_w10": transistor("n", 5, 0.5, 2), "n_w20": transistor("n", 5, 0.5, 4),
+        "p_w20": transistor("p", 5, 0.5, 4), "p_w40": transistor("p", 5, 0.5, 8),
+        "n_w2": transistor("n", 2, 0.5, 1), "n_w1": transistor("n", 1, 0.5, 1), "p_w1": transistor("p", 1, 0.5, 1),
+        "p_w2": transistor("p", 2, 0.5, 1), "p_w4": transistor("p", 4, 0.5, 1),
+        "p_w6": transistor("p", 3, 0.5, 2), "p_w8": transistor("p", 4, 0.5, 2),
+    }
+
+
+def bands(cells):
+    rail = ("VSS", "VSS")
+
+    # network: a against b, unit by unit
+    rin = [chain(["A", *(f"ra{k}" for k in range(1, 9)), "INP"]), chain(["B", *(f"rb{k}" for k in range(1, 9)), "INN"])]
+    rup = [chain(["INP", "ua3", "ua2", "ua1", "upa"], False), chain(["INN", "ub3", "ub2", "ub1", "upb"], False)]
+    rg = [sum((chain([inp, f"g{s}{k}", f"g{s}{k + 1}", "VCM"]) for k in (1, 4, 7)), [])
+          for inp, s in (("INP", "a"), ("INN", "b"))]
+    legs = [[(tee, "VCM")] * 3 for tee in ("teea", "teeb")]
+    arms = [chain(["OUT", "fa1", "teea", "fa3", "INP"]), chain(["OUTB", "fb1", "teeb", "fb3", "INN"])]
+
+    def interleave(a, b):
+        return [rail, *(unit for both in zip(a, b) for unit in both), rail]
+
+    network = [array(cells["rin_rup"], interleave(rin[0] + rup[0], rin[1] + rup[1])),
+               array(cells["arms"], interleave(*arms)),
+               array(cells["rg_tee"], interleave(rg[0] + legs[0], rg[1] + legs[1]))]
+
+    # preamp
+    loads = [chain(["VDDA", "l1p", "l2p", "l3p"]), chain(["VDDA", "l1n", "l2n", "l3n"])]
+    loads2 = [chain(["VDDA", "l5p", "l6p", "l7p", "l8p", "l9p", "l10p"]), chain(["VDDA", "l5n", "l6n", "l7n", "l8n", "l9n", "l10n"])]
+    preamp = [
+        array(cells["loads"], interleave(loads[0] + loads2[0], loads[1] + loads2[1])),
+        array(cells["load_tail1"], interleave([("l3p", "D1P")], [("l3n", "D1N")])),
+        array(cells["load_tail2"], interleave([("l10p", "OUTP")], [("l10n", "OUTN")])),
+        group("stage1", "n", pair("n_m12", "n", ("D1P", "INP", "T1"), ("D1N", "INN", "T1")), cells),
+        group("stage2", "n", pair("n_m34", "n", ("OUTP", "D1P", "T2"), ("OUTN", "D1N", "T2")), cells),
+        group("tails", "n", [("n_mirror", ("NBP", "NBP", "VSS")), ("n_tail", ("T1", "NBP", "VSS")),
+                             ("n_tail", ("T2", "NBP", "VSS")), ("n_hold", ("NBP", "PDH", "VSS"))], cells),
+        array(cells["replica"], [rail, *chain(["rtop", "rr1", "rr2", "rr3", "NBP"]), rail]),
+        group("switches", "p", [("p_w4", ("upa", "PDH", "VDDA")), ("p_w2", ("rtop", "PDH", "VDDA")),
+                                ("p_w4", ("upb", "PDH", "VDDA"))], cells),
+    ]
+
+    # comparator
+    comparator = [
+        group("bazes_n", "n", pair("n_bazes", "n", ("VB", "OUTP", "TN"), ("CO", "OUTN", "TN")), cells),
+        group("bazes_p", "p", pair("p_bazes", "p", ("VB", "OUTP", "TP"), ("CO", "OUTN", "TP")), cells),
+        group("logic_n", "n", [("n_w10", ("TN", "VB", "SN")), ("n_w20", ("SN", "ENH", "VSS")),
+                               ("n_w2", ("CI1", "CO", "VSS")), ("n_w2", ("CI2", "CI1", "VSS")),
+                               ("n_w2", ("OUTB", "CI2", "VSS")), ("n_w1", ("OUTB", "PDH", "VSS")),
+                               ("n_w2", ("OUT", "OUTB", "VSS")), ("n_w1", ("OUT", "PDH", "VSS"))], cells),
+        group("logic_p", "p", [("p_w20", ("TP", "VB", "SP")), ("p_w40", ("SP", "PDH", "VDDA")),
+                               ("p_w1", ("VB", "ENH", "VDDA")), ("p_w1", ("CO", "ENH", "VDDA")),
+                               ("p_w6", ("CI1", "CO", "VDDA")), ("p_w6", ("CI2", "CI1", "VDDA")),
+                               ("p_w8", ("nb1", "PDH", "VDDA")), ("p_w8", ("OUTB", "CI2", "nb1")),
+                               ("p_w8", ("no1", "PDH", "VDDA")), ("p_w8", ("OUT", "OUTB", "no1"))], cells),
+    ]
+    return [(0.0, network), (0.0, preamp), (60.0, comparator)]
+
+
+# wiring
+
+def place(rows):
+    """x of every item, and each band's pins as (x, y from the band's bottom, net, side)."""
+    placed = []
+    for start, items in rows:
+        x, pins, height = start, [], max(item.y1 - item.y0 for item in items)
+        spots = []
+        for item in items:
+            dx = snap(x - item.x0)
+            spots.append((item, dx))
+            pins += [(px + dx, py - item.y0, net, side) for px, py, net, side in item.pins]
+            x = dx + item.x1 + GAP
+        placed.append((spots, pins, height))
+    return placed
+
+
+def risers(placed):
+    """One met3 riser for each net that is in more than one channel, at a free slot near its pins."""
+    channels = {}
+    for band, (_, pins, _) in enumerate(placed):
+        for x, _, net, side in pins:
+            channels.setdefault(net, {}).setdefault((band, side), []).append(x)
+    slots, taken = {}, set()
+    for net in sorted(channels, key=lambda n: -sum(map(len, channels[n].values()))):
+        if len(channels[net]) < 2:
+            continue
+        xs = [x for found in channels[net].values() for x in found]
+        target = round((sum(xs) / len(xs)) / RISER_PITCH)
+        slot = min((s for s in range(target - 200, target + 200) if s not in taken), key=lambda s: (abs(s - target), s))
+        taken.add(slot)
+        slots[net] = slot * RISER_PITCH + RISER_PITCH / 2
+    return channels, slots
+
+
+def tracks(channels, slots):
+    """Track number of each net in each channel: nets whose spans do not meet share a track."""
+    spans = {}
+    for net, found in channels.items():
+        for key, xs in found.items():
+            xs = xs + ([slots[net]] if net in slots else [])
+            spans.setdefault(key, []).append((min(xs) - 0.4, max(xs) + 0.4, net))
+    assigned = {}
+    for key, found in spans.items():
+        ends = []
+        for left, right, net in sorted(found, key=lambda s: (s[0], s[1], s[2])):
+            free = next((n for n, end in enumerate(ends) if end + 0.6 < left), None)
+            if free is None:
+                free = len(ends)
+                ends.append(right)
+            ends[free] = right
+            assigned[key, net] = (free, left, right)
+    counts = {key: 1 + max((t for (k, _), (t, _, _) in assigned.items() if k == key), default=-1) for key in spans}
+    return assigned, counts
+
+
+def draw(rows, top):
+    placed = place(rows)
+    channels, slots = risers(placed)
+    assigned, counts = tracks(channels, slots)
+
+    # band heights and track heights
+    y, bottoms = 0.0, []
+    for band, (_, _, height) in enumerate(placed):
+        y += 2 * MARGIN + PITCH * max(counts.get((band, "down"), 0) - 1, 0)
+        y = snap(y)
+        bottoms.append(y)
+        y += height + 2 * MARGIN + PITCH * max(counts.get((band, "up"), 0) - 1, 0)
+
+    def track_y(band, side, number):
+        if side == "down":
+            return bottoms[band] - MARGIN - number * PITCH
+        return bottoms[band] + placed[band][2] + MARGIN + number * PITCH
+
+    for band, (spots, pins, _) in enumerate(placed):
+        for item, dx in spots:
+            top.add(gdstk.Reference(item.cell, (dx, snap(bottoms[band] - item.y0))))
+        for x, py, net, side in pins:
+            number = assigned[(band, side), net][0]
+            ty, py = track_y(band, side, number), bottoms[band] + py
+            inside = -0.1 if side == "up" else 0.1
+            box(top, M1, x - 0.115, py + inside, x + 0.115, ty)
+            box(top, M1, x - 0.16, ty - 0.16, x + 0.16, ty + 0.16)
+            box(top, VIA1, x - 0.075, ty - 0.075, x + 0.075, ty + 0.075)
+
+    heights = {}
+    for ((band, side), net), (number, left, right) in assigned.items():
+        ty = track_y(band, side, number)
+        box(top, M2, left + 0.2, ty - 0.16, right - 0.2, ty + 0.16)
+        heights.setdefault(net, []).append(ty)
+    for net, x in slots.items():
+        ys = heights[net]
+        box(top, M3, x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+        for ty in ys:
+            box(top, VIA2, x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
+
+    # port labels
+    for net in PORTS:
+        if net in slots:
+            top.add(gdstk.Label(net, (slots[net], snap(min(heights[net]))), layer=LABELS[M3][0], texttype=LABELS[M3][1]))
+        else:
+            (band, side), _ = next(iter(channels[net].items()))
+            number, left, _ = assigned[(band, side), net]
+            top.add(gdstk.Label(net, (snap(left + 0.4), snap(track_y(band, side, number))), layer=LABELS[M2][0], texttype=LABELS[M2][1]))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("-o", "--output", default="build/layout/cusp_core.gds")
+    args = parser.parse_args()
+    library = gdstk.Library("cusp", unit=1e-6, precision=1e-9)
+    with tempfile.TemporaryDirectory() as folder:
+        cells = generate(variants(), Path(folder))
+        top = gdstk.Cell("cusp_core")
+        draw(bands(cells), top)
+    library.add(top, *top.dependencies(True))
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.output)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"cusp_core: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
