@@ -109,8 +109,11 @@ def chain(nodes, top_first=True):
     return [(a, b) if (i % 2 == 0) == top_first else (b, a) for i, (a, b) in enumerate(zip(nodes, nodes[1:]))]
 
 
-def group(name, polarity, devices, cells):
-    """Transistors side by side in one guard ring: p+ taps to VSS for nfets, n+ taps in the n-well to VDDA for pfets."""
+def group(name, polarity, devices, cells, flip=False):
+    """Transistors side by side in one guard ring: p+ taps to VSS for nfets, n+ taps in the n-well to VDDA for pfets.
+
+    A flipped group has its gates below and its sources and drains above.
+    """
     cell = gdstk.Cell(name)
     pins, x, placed = [], 0.0, []
     for variant, (drain, gate, source) in devices:
@@ -169,7 +172,11 @@ def group(name, polarity, devices, cells):
         outer = (x0 - tap - 0.33, y0 - tap - 0.33, x1 + tap + 0.33, y1 + tap + 0.33)
         box(cell, NWELL, *outer)
     box(cell, HVI, *outer)
-    return Item(cell, pins)
+    if not flip:
+        return Item(cell, pins)
+    mirror = gdstk.Cell(name + "_flipped")
+    mirror.add(gdstk.Reference(cell, x_reflection=True))
+    return Item(mirror, [(x, -y, net, "up" if side == "down" else "down") for x, y, net, side in pins])
 
 
 def dummy(variant, polarity):
@@ -188,7 +195,7 @@ def variants():
     wide, long_wide = resistor(2.85, 51.4, 28), resistor(2.85, 51.4, 26)
     return {
         "rin_rup": wide, "rg_tee": long_wide, "arms": resistor(0.35, 59.8, 10),
-        "loads": resistor(2.85, 51.4, 20), "load_tail1": resistor(2.85, 17, 4), "load_tail2": resistor(2.85, 25, 4),
+        "loads1": resistor(2.85, 51.4, 8), "loads2": resistor(2.85, 51.4, 14), "load_tail1": resistor(2.85, 17, 4), "load_tail2": resistor(2.85, 25, 4),
         "replica": resistor(0.69, 48, 6),
         "n_m12": transistor("n", 12, 1.5, 2), "n_m34": transistor("n", 4, 1, 2),
         "n_mirror": transistor("n", 5, 1, 1), "n_tail": transistor("n", 5, 1, 4), "n_hold": transistor("n", 1, 0.5, 1),
@@ -204,39 +211,29 @@ def variants():
 def bands(cells):
     rail = ("VSS", "VSS")
 
-    # network: a against b, unit by unit
-    rin = [chain(["A", *(f"ra{k}" for k in range(1, 9)), "INP"]), chain(["B", *(f"rb{k}" for k in range(1, 9)), "INN"])]
-    rup = [chain(["INP", "ua3", "ua2", "ua1", "upa"], False), chain(["INN", "ub3", "ub2", "ub1", "upb"], False)]
-    rg = [sum((chain([inp, f"g{s}{k}", f"g{s}{k + 1}", "VCM"]) for k in (1, 4, 7)), [])
-          for inp, s in (("INP", "a"), ("INN", "b"))]
-    legs = [[(tee, "VCM")] * 3 for tee in ("teea", "teeb")]
-    arms = [chain(["OUT", "fa1", "teea", "fa3", "INP"]), chain(["OUTB", "fb1", "teeb", "fb3", "INN"])]
-
     def interleave(a, b):
         return [rail, *(unit for both in zip(a, b) for unit in both), rail]
 
+    # network: a against b, unit by unit, the bus pins at the bottom edge and inp, inn at the top
+    sides = (("a", "A", "INP"), ("b", "B", "INN"))
+    rin = [chain([pin, *(f"r{s}{k}" for k in range(1, 9)), inp], False) for s, pin, inp in sides]
+    rup = [chain([inp, f"u{s}3", f"u{s}2", f"u{s}1", f"up{s}"]) for s, _, inp in sides]
+    rg = [sum((chain([inp, f"g{s}{k}", f"g{s}{k + 1}", "VCM"]) for k in (1, 4, 7)), [])
+          for s, _, inp in sides]
+    legs = [[(tee, "VCM")] * 3 for tee in ("teea", "teeb")]
+    arms = [chain(["OUT", "fa1", "teea", "fa3", "INP"]), chain(["OUTB", "fb1", "teeb", "fb3", "INN"])]
     network = [array(cells["rin_rup"], interleave(rin[0] + rup[0], rin[1] + rup[1])),
                array(cells["arms"], interleave(*arms)),
                array(cells["rg_tee"], interleave(rg[0] + legs[0], rg[1] + legs[1]))]
 
-    # preamp
-    loads = [chain(["VDDA", "l1p", "l2p", "l3p"]), chain(["VDDA", "l1n", "l2n", "l3n"])]
-    loads2 = [chain(["VDDA", "l5p", "l6p", "l7p", "l8p", "l9p", "l10p"]), chain(["VDDA", "l5n", "l6n", "l7n", "l8n", "l9n", "l10n"])]
-    preamp = [
-        array(cells["loads"], interleave(loads[0] + loads2[0], loads[1] + loads2[1])),
-        array(cells["load_tail1"], interleave([("l3p", "D1P")], [("l3n", "D1N")])),
-        array(cells["load_tail2"], interleave([("l10p", "OUTP")], [("l10n", "OUTN")])),
-        group("stage1", "n", pair("n_m12", "n", ("D1P", "INP", "T1"), ("D1N", "INN", "T1")), cells),
-        group("stage2", "n", pair("n_m34", "n", ("OUTP", "D1P", "T2"), ("OUTN", "D1N", "T2")), cells),
-        group("tails", "n", [("n_mirror", ("NBP", "NBP", "VSS")), ("n_tail", ("T1", "NBP", "VSS")),
-                             ("n_tail", ("T2", "NBP", "VSS")), ("n_hold", ("NBP", "PDH", "VSS"))], cells),
-        array(cells["replica"], [rail, *chain(["rtop", "rr1", "rr2", "rr3", "NBP"]), rail]),
+    # preamp and comparator transistors
+    transistors = [
         group("switches", "p", [("p_w4", ("upa", "PDH", "VDDA")), ("p_w2", ("rtop", "PDH", "VDDA")),
                                 ("p_w4", ("upb", "PDH", "VDDA"))], cells),
-    ]
-
-    # comparator
-    comparator = [
+        group("tails", "n", [("n_hold", ("NBP", "PDH", "VSS")), ("n_mirror", ("NBP", "NBP", "VSS")),
+                             ("n_tail", ("T1", "NBP", "VSS")), ("n_tail", ("T2", "NBP", "VSS"))], cells, flip=True),
+        group("stage1", "n", pair("n_m12", "n", ("D1P", "INP", "T1"), ("D1N", "INN", "T1")), cells, flip=True),
+        group("stage2", "n", pair("n_m34", "n", ("OUTP", "D1P", "T2"), ("OUTN", "D1N", "T2")), cells, flip=True),
         group("bazes_n", "n", pair("n_bazes", "n", ("VB", "OUTP", "TN"), ("CO", "OUTN", "TN")), cells),
         group("bazes_p", "p", pair("p_bazes", "p", ("VB", "OUTP", "TP"), ("CO", "OUTN", "TP")), cells),
         group("logic_n", "n", [("n_w10", ("TN", "VB", "SN")), ("n_w20", ("SN", "ENH", "VSS")),
@@ -249,7 +246,18 @@ def bands(cells):
                                ("p_w8", ("nb1", "PDH", "VDDA")), ("p_w8", ("OUTB", "CI2", "nb1")),
                                ("p_w8", ("no1", "PDH", "VDDA")), ("p_w8", ("OUT", "OUTB", "no1"))], cells),
     ]
-    return [(0.0, network), (0.0, preamp), (60.0, comparator)]
+
+    # preamp loads and replica, over the pairs; the short units sit next to the pairs' ends of their strings
+    first = [list(reversed(chain(["VDDA", f"l1{s}", f"l2{s}", f"l3{s}"], False))) for s in "pn"]
+    second = [list(reversed(chain(["VDDA", *(f"l{k}{s}" for k in range(5, 11))]))) for s in "pn"]
+    resistors = [
+        array(cells["replica"], [rail, *chain(["rtop", "rr1", "rr2", "rr3", "NBP"], False), rail]),
+        array(cells["loads1"], interleave(*first)),
+        array(cells["load_tail1"], interleave([("l3p", "D1P")], [("l3n", "D1N")])),
+        array(cells["load_tail2"], interleave([("l10p", "OUTP")], [("l10n", "OUTN")])),
+        array(cells["loads2"], interleave(*second)),
+    ]
+    return [(0.0, network), (0.0, transistors), (20.0, resistors)]
 
 
 # wiring
