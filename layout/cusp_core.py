@@ -83,8 +83,8 @@ def generate(variants, folder):
 # placed items: a cell, its outline and its pins (x, y, net, side)
 
 class Item:
-    def __init__(self, cell, pins):
-        self.cell, self.pins = cell, pins
+    def __init__(self, cell, pins, heads=None):
+        self.cell, self.pins, self.heads = cell, pins, heads or {}
         self.x0, self.y0, self.x1, self.y1 = bounds(cell)
 
 
@@ -93,11 +93,13 @@ def array(cell, nets):
     pads = sorted(bounds_of(cell, M1), key=lambda b: (b[1] > 0, b[0]))
     bottom, top = pads[:len(pads) // 2], pads[len(pads) // 2:]
     assert len(top) == len(nets), (cell.name, len(top), len(nets))
-    pins = []
-    for (upper, lower), high, low in zip(nets, top, bottom):
+    pins, heads = [], {}
+    for column, ((upper, lower), high, low) in enumerate(zip(nets, top, bottom)):
+        heads[len(pins)] = (column, (high[1] + high[3]) / 2)
         pins.append(((high[0] + high[2]) / 2, high[3], upper, "up"))
+        heads[len(pins)] = (column, (low[1] + low[3]) / 2)
         pins.append(((low[0] + low[2]) / 2, low[1], lower, "down"))
-    return Item(cell, pins)
+    return Item(cell, pins, heads)
 
 
 def bounds_of(cell, layer):
@@ -263,18 +265,28 @@ def bands(cells):
 # wiring
 
 def place(rows):
-    """x of every item, and each band's pins as (x, y from the band's bottom, net, side)."""
-    placed = []
-    for start, items in rows:
+    """x of every item, each band's pins as (x, y from the band's bottom, net, side), and the straps.
+
+    A net that only joins two heads on the same side of one array is a strap of met2 laid over the
+    heads, on one of two lanes so that the a and b strings can cross.
+    """
+    placed, found = [], {}
+    for band, (start, items) in enumerate(rows):
         x, pins, height = start, [], max(item.y1 - item.y0 for item in items)
         spots = []
-        for item in items:
+        for number, item in enumerate(items):
             dx = snap(x - item.x0)
             spots.append((item, dx))
-            pins += [(px + dx, py - item.y0, net, side) for px, py, net, side in item.pins]
+            for index, (px, py, net, side) in enumerate(item.pins):
+                pins.append((px + dx, py - item.y0, net, side))
+                head = item.heads.get(index)
+                found.setdefault(net, []).append(head and (band, number, side, px + dx, head[1] - item.y0, head[0]))
             x = dx + item.x1 + GAP
         placed.append((spots, pins, height))
-    return placed
+    straps = {net: heads for net, heads in found.items()
+              if len(heads) == 2 and all(heads) and heads[0][:3] == heads[1][:3] and net not in PORTS}
+    placed = [(spots, [pin for pin in pins if pin[2] not in straps], height) for spots, pins, height in placed]
+    return placed, straps
 
 
 def risers(placed):
@@ -317,7 +329,7 @@ def tracks(channels, slots):
 
 
 def draw(rows, top):
-    placed = place(rows)
+    placed, straps = place(rows)
     channels, slots = risers(placed)
     assigned, counts = tracks(channels, slots)
 
@@ -344,6 +356,14 @@ def draw(rows, top):
             box(top, M1, x - 0.115, py + inside, x + 0.115, ty)
             box(top, M1, x - 0.16, ty - 0.16, x + 0.16, ty + 0.16)
             box(top, VIA1, x - 0.075, ty - 0.075, x + 0.075, ty + 0.075)
+
+    for net, ((band, _, _, x0, y0, column), (_, _, _, x1, _, _)) in straps.items():
+        y = snap(bottoms[band] + y0 + (0.45 if column % 2 else -0.45))
+        x0, x1 = snap(x0), snap(x1)
+        box(top, M2, min(x0, x1) - 0.16, y - 0.16, max(x0, x1) + 0.16, y + 0.16)
+        for x in (x0, x1):
+            box(top, M1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+            box(top, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
     heights = {}
     for ((band, side), net), (number, left, right) in assigned.items():
