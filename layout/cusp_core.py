@@ -1,7 +1,7 @@
-"""Draws the receiver core (network, preamp, comparator) as the one GDS cell cusp_core.
+"""Draws the receiver core (network, preamp and comparator) as the GDS cell cusp_core.
 
-Devices come from the PDK's own Magic generators; this script places them, draws the
-guard rings and wires every net in channels of met2 tracks joined by met3 risers.
+The devices come from the PDK's Magic generators. The script places them in three bands, draws
+the guard rings and wires every net in channels of met2 tracks that met3 risers join.
 """
 
 import argparse
@@ -44,7 +44,7 @@ def bounds(cell, layer=None):
             max(c[1][0] for c in corners), max(c[1][1] for c in corners))
 
 
-# devices from the pdk's generators
+# devices from the pdk generators
 
 def resistor(width, length, units):
     kind = {0.35: "0p35", 0.69: "0p69", 2.85: "2p85"}[width]
@@ -80,9 +80,11 @@ def generate(variants, folder):
     return cells
 
 
-# placed items: a cell, its outline and its pins (x, y, net, side)
+# placed items
 
 class Item:
+    """A cell, its outline, its pins as (x, y, net, side) and, for an array, the head of each pin."""
+
     def __init__(self, cell, pins, heads=None):
         self.cell, self.pins, self.heads = cell, pins, heads or {}
         self.x0, self.y0, self.x1, self.y1 = bounds(cell)
@@ -216,7 +218,7 @@ def bands(cells):
     def interleave(a, b):
         return [rail, *(unit for both in zip(a, b) for unit in both), rail]
 
-    # network: a against b, unit by unit, the bus pins at the bottom edge and inp, inn at the top
+    # network, a against b, with the bus pins at the bottom edge
     sides = (("a", "A", "INP"), ("b", "B", "INN"))
     rin = [chain([pin, *(f"r{s}{k}" for k in range(1, 9)), inp], False) for s, pin, inp in sides]
     rup = [chain([inp, f"u{s}3", f"u{s}2", f"u{s}1", f"up{s}"]) for s, _, inp in sides]
@@ -249,7 +251,8 @@ def bands(cells):
                                ("p_w8", ("no1", "PDH", "VDDA")), ("p_w8", ("OUT", "OUTB", "no1"))], cells),
     ]
 
-    # preamp loads and replica, over the pairs; the short units sit next to the pairs' ends of their strings
+    # preamp loads and replica over the pairs
+    # the short units sit at the drain end of each string to keep the links off the fast nodes
     first = [list(reversed(chain(["VDDA", f"l1{s}", f"l2{s}", f"l3{s}"], False))) for s in "pn"]
     second = [list(reversed(chain(["VDDA", *(f"l{k}{s}" for k in range(5, 11))]))) for s in "pn"]
     resistors = [
