@@ -2,11 +2,12 @@ PYTHON ?= python3
 YOSYS ?= yosys
 SIGNOFF ?= signoff
 CONFIG = signoff/cusp_receiver.toml
+CORE_CONFIG = signoff/cusp_core.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps wake tables test function signoff pending ci clean
+.PHONY: all deps wake layout tables test function signoff pending ci clean
 
-all: wake
+all: wake layout
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -26,11 +27,15 @@ tables:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-function: deps wake
+function: deps wake layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt -j 2
 
-signoff: wake
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+# both configurations run even when the first fails
+signoff: wake layout
+	status=0; \
+	$(SIGNOFF) run $(CORE_CONFIG) -j $(JOBS) || status=$$?; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=$$?; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -39,9 +44,8 @@ pending:
 ci: test signoff pending
 
 clean:
-	rm -rf build/rtl build/tables build/signoff
+	rm -rf build/rtl build/tables build/layout build/signoff
 
-.PHONY: layout
 layout: build/layout/cusp_core.gds doc/plots/core_layout.png
 
 build/layout/cusp_core.gds: layout/cusp_core.py
