@@ -40,3 +40,21 @@ ci: test signoff pending
 
 clean:
 	rm -rf build/rtl build/tables build/signoff
+
+CROSSINGS = ss_cold_res_low ff_hot_3v0 sf_cold sf_hot fs_cold fs_hot fs_hot_3v6
+CROSSING_BENCHES = window threshold follower stability startup delay powerdown wake
+
+.PHONY: crossings
+
+# every run goes on after a failure or a miss, because the page lists them
+crossings: wake
+	rm -rf build/crossings
+	mkdir -p $(addprefix build/crossings/,$(CROSSING_BENCHES))
+	git describe --always --dirty > build/crossings/commit
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	xargs -P 2 -L 1 sh -c 'at=; if [ $$0 = delay ]; then at="--at rate_mbps=25"; fi; \
+	$(SIGNOFF) sim bench/crossings.toml $$0 --corner $$1 --samples 0 -j 1 $$at \
+	--out build/crossings/$$0/$$1 > build/crossings/$$0/$$1.log 2>&1; true'
+	$(PYTHON) tools/crossings_page.py build/crossings --config bench/crossings.toml \
+	--benches $(CROSSING_BENCHES) --corners $(CROSSINGS) \
+	--commit "$$(cat build/crossings/commit)" -o doc/crossings.rst
