@@ -21,6 +21,12 @@ XMP2 out_vccd outb_vccd VCCD VCCD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58
 XMN9 live_b ENH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ enh at vdda overrides the keeper at once
 XMP9 live_b VSS VCCD VCCD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long keeper, draws current only while running
 
+* latch preset
+* with out and outb both low nothing drives the latch, and at fs, 105 C leakage
+* left out_vccd near 1.15 V with the ro_b inverter conducting, so live_b holds
+* the latch in its ro-high state
+XMN11 outb_vccd live_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only overrides xmp1
+
 * output inverter
 XMP5 ro_b out_vccd VCCD VCCD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, ro_b rising is on the falling path
 XMN5 ro_b out_vccd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one nand input

@@ -73,3 +73,16 @@ crossover current as the Bazes output passed their threshold. The bench now
 reads the drop on the Bazes PMOS tail switch, which carries the pair's
 current alone, and the margin at ss_cold is 195 mV. The startup bench reads
 the comparator's current the same way.
+
+Output latch left undriven in power-down
+----------------------------------------
+
+The first crossings run read 25.2 uA of power-down current at fs, 3.6 V,
+105 C (powerdown bench, schematic), all but 0.36 uA of it from VCCD in the
+output stage. With OUT and OUTB both low in power-down, neither pull-down of
+the level shifter's latch is on, and leakage held out_vccd near 1.15 V, so
+the ro_b inverter conducted from rail to rail. RO still read high through the
+hold gate, so only the current showed it. A minimum NMOS now pulls outb_vccd
+low whenever live_b is high (ENH low), which holds the latch in its RO-high
+state with no static path. The same bench then read 0.37 uA at that crossing
+and 0.58 uA at ff_hot.
