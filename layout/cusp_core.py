@@ -25,6 +25,11 @@ MARGIN = 1.2        # band edge to first track
 GAP = 3.0           # between items of a band
 PORTS = "A B OUT OUTB VCM ENH PDH VDDA VSS".split()
 
+# The network outputs carry millivolts at about 4.4k, so a fast edge coupled onto one of them
+# comes back as a false input step. They leave the shared channels and run alone, each between
+# VSS tracks, at the top of the network's upper channel where only their own stubs reach.
+QUIET = ("INP", "INN")
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -198,7 +203,7 @@ def pair(unit, polarity, first, second):
 def variants():
     wide, long_wide = resistor(2.85, 51.4, 28), resistor(2.85, 51.4, 26)
     return {
-        "rin_rup": wide, "rg_tee": long_wide, "arms": resistor(0.35, 59.8, 10),
+        "rin_rup": wide, "rg_tee": long_wide, "arms": resistor(0.35, 59.8, 11),
         "loads1": resistor(2.85, 51.4, 8), "loads2": resistor(2.85, 51.4, 14), "load_tail1": resistor(2.85, 17, 4), "load_tail2": resistor(2.85, 25, 4),
         "replica": resistor(0.69, 48, 6),
         "n_m12": transistor("n", 12, 1.5, 2), "n_m34": transistor("n", 4, 1, 2),
@@ -225,9 +230,11 @@ def bands(cells):
     rg = [sum((chain([inp, f"g{s}{k}", f"g{s}{k + 1}", "VCM"]) for k in (1, 4, 7)), [])
           for s, _, inp in sides]
     legs = [[(tee, "VCM")] * 3 for tee in ("teea", "teeb")]
+    # a dummy keeps the tee arms' stubs away from the input arms' stubs
     arms = [chain(["OUT", "fa1", "teea", "fa3", "INP"]), chain(["OUTB", "fb1", "teeb", "fb3", "INN"])]
+    arms = interleave(arms[0][:3], arms[1][:3])[:-1] + interleave(arms[0][3:], arms[1][3:])
     network = [array(cells["rin_rup"], interleave(rin[0] + rup[0], rin[1] + rup[1])),
-               array(cells["arms"], interleave(*arms)),
+               array(cells["arms"], arms),
                array(cells["rg_tee"], interleave(rg[0] + legs[0], rg[1] + legs[1]))]
 
     # preamp and comparator transistors
@@ -292,19 +299,41 @@ def place(rows):
     return placed, straps
 
 
+def channel(band, side, net):
+    """The channel that a pin's stub runs to: quiet nets from the band above drop to the band below."""
+    if net in QUIET and side == "down":
+        return band - 1, "up"
+    return band, side
+
+
 def risers(placed):
-    """One met3 riser for each net that is in more than one channel, at a free slot near its pins."""
+    """One met3 riser for each net that is in more than one channel, at a free slot near its pins.
+
+    The slot is the one that adds the least track. Track in a channel of the quiet nets counts three
+    times, because every quiet stub crosses it. Of equally short slots the one nearest the pins of
+    the net's sparsest channel wins.
+    """
     channels = {}
     for band, (_, pins, _) in enumerate(placed):
         for x, _, net, side in pins:
-            channels.setdefault(net, {}).setdefault((band, side), []).append(x)
+            channels.setdefault(net, {}).setdefault(channel(band, side, net), []).append(x)
+    every = [x for found in channels.values() for xs in found.values() for x in xs]
+    quiet = {key for net in QUIET for key in channels.get(net, {})}
+    free = range(round(min(every) / RISER_PITCH) - 5, round(max(every) / RISER_PITCH) + 5)
     slots, taken = {}, set()
     for net in sorted(channels, key=lambda n: -sum(map(len, channels[n].values()))):
         if len(channels[net]) < 2:
             continue
-        xs = [x for found in channels[net].values() for x in found]
-        target = round((sum(xs) / len(xs)) / RISER_PITCH)
-        slot = min((s for s in range(target - 200, target + 200) if s not in taken), key=lambda s: (abs(s - target), s))
+        found = channels[net]
+        sparsest = min(found.values(), key=len)
+        target = sum(sparsest) / len(sparsest)
+
+        def cost(slot):
+            x = slot * RISER_PITCH + RISER_PITCH / 2
+            length = sum((3 if key in quiet else 1) * (max(max(xs), x) - min(min(xs), x)) for key, xs in found.items())
+            return round(length, 2), abs(x - target), slot
+
+        slot = min((s for s in free if s not in taken), key=cost)
         taken.add(slot)
         slots[net] = slot * RISER_PITCH + RISER_PITCH / 2
     return channels, slots
@@ -317,24 +346,42 @@ def tracks(channels, slots):
         for key, xs in found.items():
             xs = xs + ([slots[net]] if net in slots else [])
             spans.setdefault(key, []).append((min(xs) - 0.4, max(xs) + 0.4, net))
-    assigned = {}
+    assigned, shields = {}, []
     for key, found in spans.items():
         ends = []
         for left, right, net in sorted(found, key=lambda s: (s[0], s[1], s[2])):
+            if net in QUIET:
+                continue
             free = next((n for n, end in enumerate(ends) if end + 0.6 < left), None)
             if free is None:
                 free = len(ends)
                 ends.append(right)
             ends[free] = right
             assigned[key, net] = (free, left, right)
+
+        # quiet nets above the rest, with a VSS track below, between and above them
+        quiet = [span for span in found if span[2] in QUIET]
+        if quiet:
+            left = min(s[0] for s in quiet) - 1.0
+            right = max(s[1] for s in quiet) + 1.0
+            if "VSS" in slots:
+                left, right = min(left, slots["VSS"] - 0.4), max(right, slots["VSS"] + 0.4)
+            number = len(ends)
+            for net in QUIET:
+                shields.append((key, number, left, right))
+                assigned[key, net] = (number + 1, *next(s[:2] for s in quiet if s[2] == net))
+                number += 2
+            shields.append((key, number, left, right))
     counts = {key: 1 + max((t for (k, _), (t, _, _) in assigned.items() if k == key), default=-1) for key in spans}
-    return assigned, counts
+    for key, number, _, _ in shields:
+        counts[key] = max(counts[key], number + 1)
+    return assigned, shields, counts
 
 
 def draw(rows, top):
     placed, straps = place(rows)
     channels, slots = risers(placed)
-    assigned, counts = tracks(channels, slots)
+    assigned, shields, counts = tracks(channels, slots)
 
     # band heights and track heights
     y, bottoms = 0.0, []
@@ -349,12 +396,21 @@ def draw(rows, top):
             return bottoms[band] - MARGIN - number * PITCH
         return bottoms[band] + placed[band][2] + MARGIN + number * PITCH
 
+    # a VSS stub beside a quiet stub runs on to the first shield to screen it
+    screens = {}
+    for key, number, _, _ in shields:
+        screens[key] = min(number, screens.get(key, number))
+    quiet = {key: [x for net in QUIET for x in channels[net].get(key, [])] for key in screens}
+
     for band, (spots, pins, _) in enumerate(placed):
         for item, dx in spots:
             top.add(gdstk.Reference(item.cell, (dx, snap(bottoms[band] - item.y0))))
         for x, py, net, side in pins:
-            number = assigned[(band, side), net][0]
-            ty, py = track_y(band, side, number), bottoms[band] + py
+            key = channel(band, side, net)
+            number = assigned[key, net][0]
+            if net == "VSS" and key in screens and any(abs(x - other) < 1.0 for other in quiet[key]):
+                number = screens[key]
+            ty, py = track_y(*key, number), bottoms[band] + py
             inside = -0.1 if side == "up" else 0.1
             box(top, M1, x - 0.115, py + inside, x + 0.115, ty)
             box(top, M1, x - 0.16, ty - 0.16, x + 0.16, ty + 0.16)
@@ -373,6 +429,10 @@ def draw(rows, top):
         ty = track_y(band, side, number)
         box(top, M2, left + 0.2, ty - 0.16, right - 0.2, ty + 0.16)
         heights.setdefault(net, []).append(ty)
+    for (band, side), number, left, right in shields:
+        ty = track_y(band, side, number)
+        box(top, M2, left + 0.2, ty - 0.16, right - 0.2, ty + 0.16)
+        heights["VSS"].append(ty)
     for net, x in slots.items():
         ys = heights[net]
         box(top, M3, x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
