@@ -25,10 +25,10 @@ MARGIN = 1.2        # band edge to first track
 GAP = 3.0           # between items of a band
 PORTS = "A B OUT OUTB VCM ENH PDH VDDA VSS".split()
 
-# The network outputs carry millivolts at about 4.4k, so a fast edge coupled onto one of them
-# comes back as a false input step. They leave the shared channels and run alone, each between
-# VSS tracks, at the top of the network's upper channel where only their own stubs reach.
-QUIET = ("INP", "INN")
+# The network outputs carry millivolts at about 4.4k, so an edge coupled onto one of them comes
+# back as a false input step. They and the preamp outputs leave the shared channels and run in
+# pairs between VSS tracks, above the other tracks of the channel under the band they feed.
+QUIET = ("INP", "INN", "OUTP", "OUTN")
 
 
 def snap(value):
@@ -309,8 +309,8 @@ def channel(band, side, net):
 def risers(placed):
     """One met3 riser for each net that is in more than one channel, at a free slot near its pins.
 
-    The slot is the one that adds the least track. Track in a channel of the quiet nets counts three
-    times, because every quiet stub crosses it. Of equally short slots the one nearest the pins of
+    The slot is the one that adds the least track. Track in the channel of INP and INN counts three
+    times, because their many stubs cross it. Of equally short slots the one nearest the pins of
     the net's sparsest channel wins.
     """
     channels = {}
@@ -318,7 +318,7 @@ def risers(placed):
         for x, _, net, side in pins:
             channels.setdefault(net, {}).setdefault(channel(band, side, net), []).append(x)
     every = [x for found in channels.values() for xs in found.values() for x in xs]
-    quiet = {key for net in QUIET for key in channels.get(net, {})}
+    network = {key for net in ("INP", "INN") for key in channels.get(net, {})}
     free = range(round(min(every) / RISER_PITCH) - 5, round(max(every) / RISER_PITCH) + 5)
     slots, taken = {}, set()
     for net in sorted(channels, key=lambda n: -sum(map(len, channels[n].values()))):
@@ -330,7 +330,7 @@ def risers(placed):
 
         def cost(slot):
             x = slot * RISER_PITCH + RISER_PITCH / 2
-            length = sum((3 if key in quiet else 1) * (max(max(xs), x) - min(min(xs), x)) for key, xs in found.items())
+            length = sum((3 if key in network else 1) * (max(max(xs), x) - min(min(xs), x)) for key, xs in found.items())
             return round(length, 2), abs(x - target), slot
 
         slot = min((s for s in free if s not in taken), key=cost)
@@ -360,16 +360,15 @@ def tracks(channels, slots):
             assigned[key, net] = (free, left, right)
 
         # quiet nets above the rest, with a VSS track below, between and above them
-        quiet = [span for span in found if span[2] in QUIET]
+        quiet = {net: (left, right) for left, right, net in found if net in QUIET}
         if quiet:
-            left = min(s[0] for s in quiet) - 1.0
-            right = max(s[1] for s in quiet) + 1.0
-            if "VSS" in slots:
-                left, right = min(left, slots["VSS"] - 0.4), max(right, slots["VSS"] + 0.4)
+            # the shields join VSS at its riser
+            left = min(min(span[0] for span in quiet.values()) - 1.0, slots["VSS"] - 0.4)
+            right = max(max(span[1] for span in quiet.values()) + 1.0, slots["VSS"] + 0.4)
             number = len(ends)
-            for net in QUIET:
+            for net in (net for net in QUIET if net in quiet):
                 shields.append((key, number, left, right))
-                assigned[key, net] = (number + 1, *next(s[:2] for s in quiet if s[2] == net))
+                assigned[key, net] = (number + 1, *quiet[net])
                 number += 2
             shields.append((key, number, left, right))
     counts = {key: 1 + max((t for (k, _), (t, _, _) in assigned.items() if k == key), default=-1) for key in spans}
