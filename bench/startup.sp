@@ -1,6 +1,6 @@
 cusp-receiver comparator start-up from power-down
 .param vdd=3.3 vccd=1.8
-.param trelease=100n
+.param trelease=100n bus=0
 .include common.inc
 .include receiver.inc
 
@@ -13,29 +13,32 @@ Ven en_src 0 pwl(0 0 {trelease} 0 {trelease+2n} {vccd})
 Ren en_src en 50
 Vhold hold 0 {vccd}
 
-* bus high by 0.3 V at 2.5 V common mode
-Va a_src 0 2.65
-Vb b_src 0 2.35
+* bus balanced at 2.5 V common mode, inside the hysteresis band, where the
+* comparator carries its operating current; a decided comparator draws almost
+* none, 0.1 uA at ss_cold with the bus 0.3 V high
+Va a_src 0 {2.5+0.5*bus}
+Vb b_src 0 {2.5-0.5*bus}
 Ra a_src a 50
 Rb b_src b 50
 
 Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 
-* the comparator's current is read as the drop on its pmos tail switch, which
-* sits in its linear region; the gain inverters share the supply
-Bpair pair 0 v=v(vdda)-v(xdut.xcore.xcomparator.sp)
-
 .option method=gear
 .tran 1n 2u
-.save v(pair)
+.save v(vdda) v(xdut.xcore.xcomparator_sp)
 
 * the release time is trelease, and dips below 95% after it count
 .control
 run
-meas tran drop avg v(pair) from=1.6u to=2u
+
+* the comparator's current is read as the drop on its pmos tail switch, which
+* sits in its linear region; the gain inverters share the supply. the probe
+* uses the drawn core's flattened net name, so the bench needs the extraction
+let pair = v(vdda) - v(xdut.xcore.xcomparator_sp)
+meas tran drop avg pair from=1.6u to=2u
 let target = 0.95 * drop
-meas tran tstart when v(pair)=$&target cross=last
+meas tran tstart when pair=$&target cross=last
 let t_start_us = (tstart - 100n) * 1e6
 print t_start_us
 .endc

@@ -86,3 +86,17 @@ hold gate, so only the current showed it. A minimum NMOS now pulls outb_vccd
 low whenever live_b is high (ENH low), which holds the latch in its RO-high
 state with no static path. The same bench then read 0.37 uA at that crossing
 and 0.58 uA at ff_hot.
+
+Start-up bench read a comparator with no current
+------------------------------------------------
+
+With the core extracted, the startup bench at ss_cold read a start-up time of
+0.53 us from a tail-switch drop of 10 uV. The bus was 0.3 V high, so the
+comparator sat fully decided and its series pairs carried about 0.1 uA, and
+the 95% point fell on slow leakage settling rather than on the self-bias
+loop. The bench now holds the bus balanced inside the hysteresis band, where
+the comparator draws its operating current (24 mV of switch drop at
+ss_cold), and reads 24 ns there (startup bench, extracted core). The same
+bench had first probed the switch's source node by its schematic name in a
+B-source, which the extracted core does not have, and ngspice found a
+floating node instead, so the probe now uses the flattened name.

@@ -2,11 +2,11 @@
 
 cusp-receiver is the differential line receiver of the wired management port on an optical-link transceiver chip. It is a SKY130 hard macro that receives a multidrop bus (A, B, common mode -2 V to +7 V) and gives a 1.8 V logic bit (RO) at 25 Mb/s. It powers down to microamps and wakes on command under the control of a small sequencer, with the figures given under Results.
 
-A res_high_po network divides each bus wire by about 13 toward a common node (VCM) that a class-AB follower holds near VDDA/2, so the whole bus range lands inside the 3.3 V analog supply. Two resistively loaded NMOS pairs amplify the difference and set the level at the comparator's input, a self-biased complementary (Bazes) comparator decides, and its two outputs drive a level shifter to RO and a pair of resistive feedback tees back into the network. The hysteresis is therefore a resistor ratio times VDDA.
+A res_high_po network divides each bus wire by about 13 toward a common node (VCM) that a class-AB follower holds near VDDA/2, so the whole bus range lands inside the 3.3 V analog supply. Two resistively loaded NMOS pairs amplify the difference and set the level at the comparator's input, a self-biased complementary (Bazes) comparator decides, and two inverters behind it give the decision loop enough gain to fold at the network's own threshold. Its two outputs drive a level shifter to RO and a pair of resistive feedback tees back into the network. The hysteresis is therefore a resistor ratio times VDDA, and the settled hysteresis stays within 2% of the network's value at every corner.
 
 ```
  A --[Rin 54k]--+-- INP --> preamp --> Bazes comparator --+--> OUT/OUTB --> level shifter --> RO
-                |  (stage 1, stage 2)   + nor outputs     |                 + hold gate
+                |  (stage 1, stage 2)   + 2 inverters, nor |                 + hold gate
      VDDA-[sw]-[Rup 24k]                                  |
                 |-[Rg 6k]-- VCM <-- class-AB follower     +--> feedback tee (120k, 120k, 2k) --> INP/INN
  B --(mirror image to INN)
