@@ -14,8 +14,8 @@ Ren en_src en 50
 Vhold hold 0 {vccd}
 
 * bus balanced at 2.5 V common mode, inside the hysteresis band, where the
-* comparator carries its operating current; a decided comparator draws almost
-* none, 0.1 uA at ss_cold with the bus 0.3 V high
+* comparator carries its operating current; decided by a 0.3 V bus at ss_cold
+* its tail switch dropped only 10 uV
 Va a_src 0 {2.5+0.5*bus}
 Vb b_src 0 {2.5-0.5*bus}
 Ra a_src a 50
