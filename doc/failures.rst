@@ -92,11 +92,12 @@ Start-up bench read a comparator with no current
 
 With the core extracted, the startup bench at ss_cold read a start-up time of
 0.53 us from a tail-switch drop of 10 uV. The bus was 0.3 V high, so the
-comparator sat fully decided and almost no current flowed in its series
-pairs (21 mV of drop at tt against 10 uV at ss_cold), and the 95% point fell on slow leakage settling rather than on the self-bias
-loop. The bench now holds the bus balanced inside the hysteresis band, where
-the comparator draws its operating current (24 mV of switch drop at
-ss_cold), and reads 24 ns there (startup bench, extracted core). The same
-bench had first probed the switch's source node by its schematic name in a
-B-source, which the extracted core does not have, and ngspice found a
-floating node instead, so the probe now uses the flattened name.
+comparator sat fully decided and almost no current flowed in its series pairs
+(21 mV of drop at tt against 10 uV at ss_cold), and the 95% point fell on slow
+leakage settling rather than on the self-bias loop. The bench now holds the
+bus balanced inside the hysteresis band, where the comparator draws its
+operating current (24 mV of switch drop at ss_cold), and reads 24 ns there
+(startup bench, extracted core). The same bench had first probed the switch's
+source node by its schematic name in a B-source, which the extracted core does
+not have, and ngspice found a floating node instead, so the probe now uses the
+flattened name.
