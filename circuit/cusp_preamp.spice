@@ -9,9 +9,9 @@ XRR4 rr3 NBP VSS sky130_fd_pr__res_high_po w=0.69 l=48
 XMR NBP NBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 $ 23 uA at tt, 4.6 uA/um, gm/ID near 7 (tables, l 1)
 XMRO NBP PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ holds the tails off
 
-* stage 1: wide pair for headroom at ss cold with the bus at -2 v, 24 um2 for offset
-XM1 D1P INP T1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1.5 ad=28.8 as=28.8 pd=97.2 ps=97.2
-XM2 D1N INN T1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1.5 ad=28.8 as=28.8 pd=97.2 ps=97.2
+* stage 1: wide pair for headroom at ss cold with the bus at -2 v, 108 um2 for offset
+XM1 D1P INP T1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=72 l=1.5 ad=43.2 as=43.2 pd=145.2 ps=145.2
+XM2 D1N INN T1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=72 l=1.5 ad=43.2 as=43.2 pd=145.2 ps=145.2
 XMT1 T1 NBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2 $ four times the replica, its drain at 0.30 v at ss_cold with the bus at -2 v (window bench)
 
 * stage 1 loads: 20k, 1 v drop at tt

@@ -119,7 +119,7 @@ The last column names the run that covers the case. A project row is a ``[[spec]
      - Thirty mismatch samples at tt gave an offset sigma of 34 mV at the
        bus, nearly all from the preamp's first pair (24 by 1 um).
      - moderate
-     - First pair 48 by 1.5 um and second pair 16 by 1 um.
+     - First pair 72 by 1.5 um and second pair 16 by 1 um.
      - Project row offset_sigma (threshold bench, 30 samples, sigma at most
        25 mV).
    * - R3

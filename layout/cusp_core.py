@@ -206,7 +206,7 @@ def variants():
         "rin_rup": wide, "rg_tee": long_wide, "arms": resistor(0.35, 59.8, 11),
         "loads1": resistor(2.85, 51.4, 8), "loads2": resistor(2.85, 51.4, 14), "load_tail1": resistor(2.85, 17, 4), "load_tail2": resistor(2.85, 25, 4),
         "replica": resistor(0.69, 48, 6),
-        "n_m12": transistor("n", 12, 1.5, 2), "n_m34": transistor("n", 4, 1, 2),
+        "n_m12": transistor("n", 12, 1.5, 3), "n_m34": transistor("n", 4, 1, 2),
         "n_mirror": transistor("n", 5, 1, 1), "n_tail": transistor("n", 5, 1, 4), "n_hold": transistor("n", 1, 0.5, 1),
         "n_bazes": transistor("n", 5, 0.5, 1), "p_bazes": transistor("p", 5, 0.5, 2),
         "n_w10": transistor("n", 5, 0.5, 2), "n_w20": transistor("n", 5, 0.5, 4),
