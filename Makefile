@@ -55,6 +55,7 @@ doc/plots/core_layout.png: build/layout/cusp_core.gds layout/render.py
 	"$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module}" layout/render.py $< $@
 
 CROSSINGS = ss_cold_res_low ff_hot_3v0 sf_cold sf_hot fs_cold fs_hot fs_hot_3v6
+CROSSING_JOBS ?= 2
 CROSSING_BENCHES = window threshold follower stability startup delay powerdown wake
 
 # every run goes on after a failure or a miss, because the page lists them
@@ -63,7 +64,7 @@ crossings: wake layout
 	mkdir -p $(addprefix build/crossings/,$(CROSSING_BENCHES))
 	git describe --always --dirty > build/crossings/commit
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
-	xargs -P 2 -L 1 sh -c 'at=; if [ $$0 = delay ]; then at="--at rate_mbps=25"; fi; \
+	xargs -P $(CROSSING_JOBS) -L 1 sh -c 'at=; if [ $$0 = delay ]; then at="--at rate_mbps=25"; fi; \
 	$(SIGNOFF) sim bench/crossings.toml $$0 --corner $$1 --samples 0 -j 1 $$at \
 	--out build/crossings/$$0/$$1 > build/crossings/$$0/$$1.log 2>&1; true'
 	$(PYTHON) tools/crossings_page.py build/crossings --config bench/crossings.toml \
