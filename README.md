@@ -45,17 +45,17 @@ The table comes from `.ci/run` on commit 8d591ff in a fresh clone: the sign-off 
 
 ## Set-up and use
 
-The tools come with the machine: ngspice, Yosys, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+The tools come with the machine: ngspice, Yosys, Magic, KLayout (its Python module under `$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
-Run the main job, the function bench at the typical corner (PRBS-7 from power-down through the wake, with the synthesised sequencer as transistors):
+Run the main job, the function bench at the typical corner (PRBS-7 from power-down through the wake, with the synthesised sequencer as transistors and the drawn core as extracted):
 
     make function
 
-Pass the tests (installs pytest and NumPy from PyPI, then runs the measurement tests):
+It installs gdstk, pytest and NumPy from PyPI, synthesises the sequencer and draws the core first. Pass the tests (the measurement tools and the crossings page writer):
 
     make test
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it builds the sequencer netlist, runs the tests and the whole sign-off, and prints `signoff/pending`.
+`make layout` draws the core into build/layout/cusp_core.gds and renders doc/plots/core_layout.png. `make signoff` runs both configurations whole: signoff/cusp_core.toml (the drawn core's DRC, LVS, extraction, its hysteresis row and two planted faults) and signoff/cusp_receiver.toml (every row of the receiver, with the core extracted). `.ci/run` does what CI does: it builds the sequencer netlist and the layout, runs the tests and both configurations, and prints `signoff/pending`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.rst.
 
 ## Ports
 
@@ -76,10 +76,11 @@ The sequencer `cusp_wake` (CLK, RST_N, PD, EN, HOLD, READY) counts 32 cycles of 
 
 | Folder | Contents |
 |---|---|
-| circuit/ | One SPICE subcircuit a block: network, follower, preamp, comparator, bias, output, the core and the top. |
+| circuit/ | One SPICE subcircuit a block: network, follower, preamp, comparator, bias, output, the core and the top. The core is drawn; its schematic carries no estimated wire loads. |
+| layout/ | The core's layout script (gdstk, with devices from the kit's Magic generators) and its renderer. |
 | rtl/, flow/ | The wake sequencer and its Yosys script. |
 | bench/ | ngspice testbenches, one a figure group. |
-| tools/ | gm/ID tables, PRBS source, bit-error and drift measurements, the netlist writer. |
-| tests/ | pytest tests of the tools, with inputs in tests/cases/. |
-| signoff/ | The configuration, the locked limits and the pending list. |
-| doc/ | Design review table and design failure notes. |
+| tools/ | gm/ID tables, PRBS source, bit-error and drift measurements, the netlist writer, the crossings page writer. |
+| tests/ | pytest tests of the tools, with inputs in tests/cases/, and the planted faults in tests/faults/. |
+| signoff/ | The two configurations, the locked limits and the pending list. bench/crossings.toml adds the crossings' corners outside CI. |
+| doc/ | Design review table, design failure notes, the crossings record and the layout plot. |
