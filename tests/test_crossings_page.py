@@ -9,10 +9,11 @@ SCRIPT = ROOT / "tools" / "crossings_page.py"
 CASE = ROOT / "tests" / "cases" / "crossings"
 
 
-def run(tmp_path, runs="runs", benches=("stability", "window"), corners=("ss_cold_res_low", "fs_hot_3v6")):
+def run(tmp_path, runs="runs", benches=("stability", "window"), corners=("ss_cold_res_low", "fs_hot_3v6"),
+        config="crossings.toml"):
     page = tmp_path / "crossings.rst"
     result = subprocess.run([sys.executable, str(SCRIPT), str(CASE / runs), "--root", str(CASE),
-                             "--config", "crossings.toml", "--benches", *benches, "--corners", *corners,
+                             "--config", config, "--benches", *benches, "--corners", *corners,
                              "--commit", "abc1234", "-o", str(page)],
                             capture_output=True, text=True)
     return result, page
@@ -64,6 +65,17 @@ def test_failed_runs_are_listed(tmp_path):
     assert "ss_cold_res_low vcm=-2" not in text
     assert "signoff refused the run: the deck of bench window never uses {tsweep}" in text
     assert "window_stretch" not in text
+
+
+@pytest.mark.parametrize("config, source", [
+    ("crossings.toml", "The figures come from the schematic netlists."),
+    ("drawn.toml", "The runs simulate cusp_core from its extracted layout and every other block from its "
+                   "schematic netlist."),
+])
+def test_netlists_named(tmp_path, config, source):
+    result, page = run(tmp_path, config=config)
+    assert result.returncode == 0, result.stderr
+    assert source in " ".join(page.read_text().split())
 
 
 @pytest.mark.parametrize("runs, corners", [

@@ -1,0 +1,5 @@
+include = ["crossings.toml"]
+
+[[cell]]
+name = "cusp_core"
+layout = "build/layout/cusp_core.gds"
