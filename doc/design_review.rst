@@ -132,5 +132,7 @@ The last column names the run that covers the case. A project row is a ``[[spec]
      - Power-down current is worst at fs, 3.6 V, 105 C (0.65 uA against
        0.58 uA at ff_hot), where PMOS leakage leads.
      - minor
-     - None needed against 2 uA.
-     - The crossings run (``make crossings``).
+     - The crossings run at that case read 25.2 uA, not 0.65 uA: the output
+       level shifter's latch was left undriven in power-down (see the design
+       failure notes). A preset on the latch brought it to 0.37 uA.
+     - The crossings run (``make crossings``, fs_hot_3v6).
