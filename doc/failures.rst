@@ -61,7 +61,8 @@ pass and then cross it at 2 mV/us. With one inverter the settled hysteresis
 at ff_hot was still 11% short of the network's value; with two it is within
 1.6% at every corner (threshold bench, schematic). Crossing at 0.5 mV/us, four
 times slower, moved the hysteresis by at most 0.2% at any corner (threshold
-bench, schematic, bus at -2, 2.5 and 7 V).
+bench, schematic, bus at -2, 2.5 and 7 V), and by at most 0.3% once the core
+was drawn with its wider input pair (extracted core, commit 8d24732).
 
 Window bench read the gain inverters' current
 ---------------------------------------------

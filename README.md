@@ -16,32 +16,36 @@ A res_high_po network divides each bus wire by about 13 toward a common node (VC
 
 ## Results
 
-All figures below come from `signoff run signoff/cusp_receiver.toml` on the schematic netlists (no block is drawn yet), at the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, res and cap high), ss_hot (3.0 V, 105 C, res and cap high) and ff_hot (3.6 V, 105 C, res and cap low), with VCCD at 1.8, 1.62 and 1.98 V. The specification asks for extracted layout on several rows, so those rows are not signed off until the core is drawn (see `signoff/pending`).
+The figures below come from `.ci/run` in a fresh clone of commit 8d24732, which ran `signoff run` on both configurations at the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, res and cap high), ss_hot (3.0 V, 105 C, res and cap high) and ff_hot (3.6 V, 105 C, res and cap low), with VCCD at 1.8, 1.62 and 1.98 V. The whole of `.ci/run` took 1212 s of wall time on 8 cores. The core (network, preamp and comparator) is simulated from its Magic extraction (capacitance only) in every bench; the follower, bias and output blocks and the sequencer's kit cells are schematic netlists, which is why signoff words the receiver's rows "met on the schematic". The window bench takes the window's edges from a second, schematic comparator beside the receiver. cusp_core ends SIGNOFF PASS and cusp_receiver SIGNOFF OPEN, every open item being on `signoff/pending`.
 
-| Row | Limit | Worst, schematic | Where | Status |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Propagation delay, +/-1.5 V, 25 Mb/s, either edge | at most 20 ns | 7.13 ns | ss_hot, common mode 7 V | met on the schematic; extracted layout pending |
-| Pulse-width distortion | at most 4 ns | 0.10 ns | ss_hot, 7 V | met on the schematic; extracted layout pending |
-| Delay at 50 Mb/s (stretch) | at most 10 ns | 5.17 ns | tt, 7 V | met on the schematic |
-| Rising threshold | at most 200 mV | 25.0 mV | ss_cold, -2 V | met |
-| Falling threshold | at least -200 mV | -24.7 mV | ss_cold, -2 V | met |
-| Rising threshold, 30 mismatch samples | at most 200 mV | 71.9 mV | tt, 7 V | met |
-| Falling threshold, 30 mismatch samples | at least -200 mV | -141.3 mV | tt, 7 V | met |
-| Hysteresis | 25 to 100 mV | 35.8 mV (largest 49.7 mV) | ff_hot, -2 V | met on the schematic; extracted layout pending |
-| Hysteresis change, -40 to 105 C | at most 20 % | 15.0 % | ff_hot, 3.6 V | met on the schematic; extracted layout pending |
+| Propagation delay, +/-1.5 V, 25 Mb/s, either edge | at most 20 ns | 12.40 ns | ss_hot, common mode 7 V | met |
+| Pulse-width distortion | at most 4 ns | 0.23 ns | ss_hot, 2.5 V | met |
+| Delay at 50 Mb/s (stretch) | at most 10 ns | 9.44 ns | tt, 7 V | met |
+| Rising threshold | at most 200 mV | 25.2 mV | ff_hot, -2 V | met |
+| Falling threshold | at least -200 mV | -22.8 mV | tt, 7 V | met |
+| Rising threshold, 30 mismatch samples | at most 200 mV | 56.5 mV | tt, 7 V | met |
+| Falling threshold, 30 mismatch samples | at least -200 mV | -55.0 mV | tt, 7 V | met |
+| Hysteresis, settled | 25 to 100 mV | 44.8 mV (largest 47.6 mV) | ss_hot, -2 V | met |
+| Hysteresis change, -40 to 105 C, settled | at most 20 % | 0.69 % | ff_hot, 3.6 V | met |
+| Core hysteresis alone, settled (cusp_core) | 25 to 100 mV | 44.8 mV (largest 47.6 mV) | ss_hot, -2 V | met |
 | Wake-up to a correct bit | at most 2 us | 1.33 us | ss_cold | met |
-| Active VDDA current, 25 Mb/s | at most 1.6 mA | 0.458 mA | tt | met |
-| Power-down current, VDDA, VCCD and IBIAS | at most 2 uA | 0.575 uA | ff_hot | met |
+| Active VDDA current, 25 Mb/s | at most 1.6 mA | 0.456 mA | tt | met |
+| Power-down current, VDDA, VCCD and IBIAS | at most 2 uA | 0.578 uA | ff_hot | met |
 | Bit errors, PRBS-7, +/-0.3 V, from power-down | 0 | 0 of 131 | every corner, -2 V and 7 V | met |
 | VCM impedance peaking | at most 3 dB | 1.40 dB | ff_hot | met |
-| Comparator start-up | at most 1 us | 0.035 us | ss_cold | met |
-| Comparator window margin (project row) | at least 100 mV | 168 mV | ss_cold | met |
+| Comparator start-up | at most 1 us | 0.024 us | ss_hot | met |
+| Settled hysteresis against the network's value (project row) | at most 5 % | 0.45 % | ff_hot, -2 V | met |
+| The same at -40, 27 and 105 C and 3.0, 3.3, 3.6 V (project row) | at most 5 % | 0.40 % | ff_hot, 3.6 V | met |
+| Offset sigma, 30 mismatch samples (project row) | at most 25 mV | 16.6 mV | tt, 7 V | met |
+| Comparator window margin (project row) | at least 100 mV | 173 mV | ss_cold, 7 V | met |
 | VCM shift with the bus at -2 V and 7 V (project row) | at most 100 mV | 64.5 mV | ff_hot | met |
 | RO dips in a wake with the bus high (project row) | 0 | 0 | every corner | met |
 | RO low glitches with VDDA late, VCCD late, or VDDA absent (project row) | 0 | 0 | every corner | met |
 | Model delay error, model jitter, sequencer bench, reset test, flow | | not built | | pending |
 
-The table comes from `.ci/run` on commit 8d591ff in a fresh clone: the sign-off took 595 s and the whole of `.ci/run` 649 s of wall time on 8 cores.
+The drawn core passes DRC (Magic's full rules and the kit's KLayout deck), LVS and extraction, with an area of 33,356 um2 and 818 fF of extracted wiring capacitance, and both of its planted faults are caught: a tee leg drawn in series (a run of the patched copy at tt read 334 mV of hysteresis) and a tee leg unit left off VCM (LVS). Thresholds are read settled: each bench finds both thresholds in a coarse pass and then crosses each one at 2 mV/us, and crossing four times slower moved the hysteresis by at most 0.3% (threshold bench at the four corners, extracted core, commit 8d24732). The crossings of the specification's ranges (doc/crossings.rst, `make crossings` on commit ec9d38c, core extracted) meet every row at every crossing.
 
 ## Set-up and use
 
