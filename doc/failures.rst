@@ -102,3 +102,43 @@ operating current (24 mV of switch drop at ss_cold), and reads 24 ns there
 source node by its schematic name in a B-source, which the extracted core does
 not have, and ngspice found a floating node instead, so the probe now uses the
 flattened name.
+
+Off-grid contacts and short via2 ends in the first layout
+---------------------------------------------------------
+
+The first DRC runs of the drawn core found 38 licon.2, 30 licon.1 and licon.3
+and 116 via2.4a errors. Contact and via centres computed as midpoints were off
+the 5 nm grid, and snapping each edge made some cuts 0.165 um wide or apart.
+The script now snaps each centre before adding the half size. The met2 tracks
+also ended 0.06 um past their last via2, short of the 0.085 um enclosure in
+one direction, and now run 0.2 um past it.
+
+Long stubs slowed the extracted core
+------------------------------------
+
+The first floorplan put short transistor groups in the same bands as the 56 to
+64 um tall resistor arrays, so their pins reached the far channel through long
+stubs and risers. INP reached 66 fF, and the delay bench at tt read 9.5 ns
+against 6.3 ns on the schematic. Every transistor now sits in one short band
+between the network and the loads, with each group's gates facing the nets
+that drive them, the loads' short tail units at the drain ends and the series
+links strapped in met2 over the resistor heads. The same bench then read
+8.57 ns. Deleting capacitors from copies of the extracted netlist put about
+1.05 ns of the remainder on the resistor strings' own head nodes, 1.0 ns on
+INP, INN, D1, OUTP, OUTN and the tails, and 0.7 ns on the comparator's nets.
+
+OUTB beside INP made the extracted loop ring
+--------------------------------------------
+
+The core bench on the extracted core failed every run, because OUT rose and
+fell within a few nanoseconds at each threshold. A probe run showed INP - INN
+kicked by -10 to -23 mV at each OUT edge and ringing for about 30 ns, against
+the network's own step of +3.8 mV. The extraction held 4.0 fF from OUTB to INP
+against 0.23 fF from OUT, so a falling OUTB pulled INP down, which is negative
+feedback three times the size of the hysteresis. PDH and the A-side tee node
+also ran beside the inputs. INP and INN, and OUTP and OUTN, now run as pairs
+on tracks of their own between VSS shields (VSS, P, VSS, N, VSS), so any net
+that crosses them couples to both alike, and each riser is placed where it
+adds the least track along the inputs. OUT and OUTB now couple 0.06 fF to
+each input, with no imbalance in the extraction, and INP - INN steps cleanly
+by +3.78 mV.
