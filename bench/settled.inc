@@ -3,6 +3,8 @@
 * a temperature in $temperatures, where 999 keeps the corner's own; reset
 * restores the deck's temperature, so it is set again after each one
 .control
+
+* the times and span of sweep.inc
 set tstart = 1.5u
 set tfast = 0.3u
 set thold = 0.3u

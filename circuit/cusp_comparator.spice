@@ -18,8 +18,8 @@ XMSP SP PDH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=24 as=24 pd=81.
 XMPV VB ENH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMPC CO ENH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* gain stages: the bazes pair alone gives about 15 V/V, too soft for the
-* hysteresis loop to fold at the network's own threshold
+* gain stages: without them the hysteresis loop is too soft to fold at the
+* network's own threshold, and one alone left it 11% short at ff_hot
 XMI1 CI1 CO VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2
 XMI2 CI1 CO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMI3 CI2 CI1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2
