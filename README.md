@@ -16,7 +16,7 @@ A res_high_po network divides each bus wire by about 13 toward a common node (VC
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 8d24732, which ran `signoff run` on both configurations at the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, res and cap high), ss_hot (3.0 V, 105 C, res and cap high) and ff_hot (3.6 V, 105 C, res and cap low), with VCCD at 1.8, 1.62 and 1.98 V. The whole of `.ci/run` took 1212 s of wall time on 8 cores. The core (network, preamp and comparator) is simulated from its Magic extraction (capacitance only) in every bench; the follower, bias and output blocks and the sequencer's kit cells are schematic netlists, which is why signoff words the receiver's rows "met on the schematic". The window bench takes the window's edges from a second, schematic comparator beside the receiver. cusp_core ends SIGNOFF PASS and cusp_receiver SIGNOFF OPEN, every open item being on `signoff/pending`.
+The figures below come from `.ci/run` in a fresh clone of commit 8d24732, which ran `signoff run` on both configurations at the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, res and cap high), ss_hot (3.0 V, 105 C, res and cap high) and ff_hot (3.6 V, 105 C, res and cap low), with VCCD at 1.8, 1.62 and 1.98 V. The whole of `.ci/run` took 1212 s of wall time on 8 cores. A second `.ci/run` in a fresh clone of commit 39ae6e2, whose changes since 8d24732 are comments and documents, gave the same table in 1288 s. The core (network, preamp and comparator) is simulated from its Magic extraction (capacitance only) in every bench; the follower, bias and output blocks and the sequencer's kit cells are schematic netlists, which is why signoff words the receiver's rows "met on the schematic". The window bench takes the window's edges from a second, schematic comparator beside the receiver. cusp_core ends SIGNOFF PASS and cusp_receiver SIGNOFF OPEN, every open item being on `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
