@@ -5,7 +5,7 @@ CONFIG = signoff/cusp_receiver.toml
 CORE_CONFIG = signoff/cusp_core.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps wake layout tables test function signoff crossings pending ci clean
+.PHONY: all deps wake model logic layout tables test function signoff crossings pending ci clean
 
 all: wake layout
 
@@ -20,6 +20,23 @@ build/rtl/cusp_wake.json: rtl/cusp_wake.sv flow/synth_wake.tcl
 
 build/rtl/cusp_wake.spice: build/rtl/cusp_wake.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< -o $@
+
+model: build/model/cusp_receiver.osdi
+
+build/model/cusp_receiver.osdi: model/cusp_receiver.va
+	mkdir -p build/model
+	openvaf model/cusp_receiver.va -o $@
+
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+WAKE_SOURCES = rtl/cusp_wake.sv $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+ICARUS = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
+
+# compiled on every call, because a patched copy of rtl/ may carry an older build
+logic: model
+	test -d "$(KIT_VERILOG)"
+	mkdir -p build/logic
+	$(ICARUS) -s cusp_wake_cosim -o build/logic/cusp_wake_cosim.vvp bench/cusp_wake_cosim.sv $(WAKE_SOURCES)
+	$(ICARUS) -s cusp_wake_reset -o build/logic/cusp_wake_reset.vvp bench/cusp_wake_reset.sv $(WAKE_SOURCES)
 
 tables:
 	$(PYTHON) tools/gmid.py --out build/tables --jobs 2
