@@ -1,13 +1,14 @@
 PYTHON ?= python3
 YOSYS ?= yosys
+OPENVAF ?= openvaf
 SIGNOFF ?= signoff
 CONFIG = signoff/cusp_receiver.toml
 CORE_CONFIG = signoff/cusp_core.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps wake layout tables test function signoff crossings pending ci clean
+.PHONY: all deps wake model layout tables test function signoff crossings pending ci clean
 
-all: wake layout
+all: wake model layout
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -21,6 +22,12 @@ build/rtl/cusp_wake.json: rtl/cusp_wake.sv flow/synth_wake.tcl
 build/rtl/cusp_wake.spice: build/rtl/cusp_wake.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< -o $@
 
+model: build/model/cusp_receiver.osdi
+
+build/model/cusp_receiver.osdi: model/cusp_receiver.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
+
 tables:
 	$(PYTHON) tools/gmid.py --out build/tables --jobs 2
 
@@ -31,7 +38,7 @@ function: deps wake layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt -j 2
 
 # both configurations run even when the first fails
-signoff: wake layout
+signoff: wake model layout
 	status=0; \
 	$(SIGNOFF) run $(CORE_CONFIG) -j $(JOBS) || status=$$?; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=$$?; \
@@ -44,7 +51,7 @@ pending:
 ci: test signoff pending
 
 clean:
-	rm -rf build/rtl build/tables build/layout build/signoff build/crossings
+	rm -rf build/rtl build/model build/tables build/layout build/signoff build/crossings
 
 layout: build/layout/cusp_core.gds doc/plots/core_layout.png
 

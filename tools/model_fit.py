@@ -1,0 +1,421 @@
+#!/usr/bin/env python3
+"""Fit the receiver's Verilog-A model from block simulations at one corner and
+compare its propagation delay with the transistors' on the delay bench's drive."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "bench"
+OSDI = ROOT / "build" / "model" / "cusp_receiver.osdi"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+# inner nets of the core, as extracted and as drawn in the schematic
+PROBES = {
+    "extracted": {
+        "inp": "xcore.inp", "inn": "xcore.inn",
+        "d1p": "xcore.xpreamp_d1p", "d1n": "xcore.xpreamp_d1n",
+        "outp": "xcore.outp", "outn": "xcore.outn",
+        "co": "xcore.xcomparator_co",
+    },
+    "schematic": {
+        "inp": "xcore.inp", "inn": "xcore.inn",
+        "d1p": "xcore.xpreamp.d1p", "d1n": "xcore.xpreamp.d1n",
+        "outp": "xcore.outp", "outn": "xcore.outn",
+        "co": "xcore.xcomparator.co",
+    },
+}
+
+OP_NAMES = ("v(vdda)", "v(vcm)", "inp", "inn", "stage1", "stage2", "comparator", "v(bus_current)")
+OP_TAGS = ("balanced", "common -2", "common 7", "difference 0.5", "difference -0.5",
+           "difference 1.5", "difference -1.5", "feedback high", "feedback low")
+# steepness of the decision after the comparator, two inverters and a nor
+GAIN_INVERTERS = 50.0
+# the step's edges, rising at 10 ns and falling at 50 ns
+EDGE_STARTS = (5e-9, 45e-9)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class FitError(Exception):
+    pass
+
+
+def read_ops(text):
+    """Operating points printed under 'fit TAG' lines, as {tag: {name: value}}."""
+    ops = {}
+    current = None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("fit "):
+            current = line[4:].strip()
+            if current in ops:
+                raise FitError(f"operating point '{current}' printed twice")
+            ops[current] = {}
+            continue
+        if current is None or " = " not in line:
+            continue
+        name, _, value = line.partition(" = ")
+        name = name.strip()
+        if name not in OP_NAMES:
+            continue
+        if not re.fullmatch(NUMBER, value.strip()):
+            raise FitError(f"unreadable value for {name} at '{current}': {value!r}")
+        ops[current][name] = float(value)
+    for tag in OP_TAGS:
+        if tag not in ops:
+            raise FitError(f"operating point '{tag}' missing")
+        missing = [name for name in OP_NAMES if name not in ops[tag]]
+        if missing:
+            raise FitError(f"operating point '{tag}' lacks {', '.join(missing)}")
+    return ops
+
+
+def read_columns(path, count, complex_values=False):
+    """Columns of an ngspice wrdata file: a scale and count vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"missing {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise FitError(f"unreadable {path}: {error}") from error
+    width = 3 if complex_values else 2
+    if data.shape[1] != width * count or data.shape[0] < 3:
+        raise FitError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path} holds a value that is not a number")
+    scale = data[:, 0]
+    if complex_values:
+        vectors = [data[:, width * i + 1] + 1j * data[:, width * i + 2] for i in range(count)]
+    else:
+        vectors = [data[:, width * i + 1] for i in range(count)]
+    return scale, vectors
+
+
+def fit_pole(frequency, response):
+    """Gain and time constant of a one-pole fit: the gain from the lowest
+    frequency, the time constant from the phase where it lies between 1 and 20
+    degrees, so that a distributed RC is given its Elmore delay."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    gain = response[0].real
+    if gain == 0 or abs(response[0].imag) > 0.05 * abs(gain):
+        raise FitError("the lowest frequency is not inside the passband")
+    lag = -np.angle(response / gain)
+    window = (lag > math.radians(1)) & (lag < math.radians(20))
+    if np.count_nonzero(window) < 2:
+        raise FitError("too few points between 1 and 20 degrees of phase lag")
+    tau = np.median(np.tan(lag[window]) / (2 * math.pi * frequency[window]))
+    return float(gain), float(tau)
+
+
+def crossings(time, value, level, direction):
+    """Times at which value passes level, rising (+1) or falling (-1)."""
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(value, dtype=float) - level
+    if direction > 0:
+        index = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
+    else:
+        index = np.nonzero((above[:-1] > 0) & (above[1:] <= 0))[0]
+    share = above[index] / (above[index] - above[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def first_after(times, start, what):
+    later = times[times > start]
+    if later.size == 0:
+        raise FitError(f"no {what} after {start * 1e9:.1f} ns")
+    return float(later[0])
+
+
+def edge_times(time, value, level):
+    """The step's rising and falling crossings of level."""
+    return (first_after(crossings(time, value, level, 1), EDGE_STARTS[0], "rising crossing"),
+            first_after(crossings(time, value, level, -1), EDGE_STARTS[1], "falling crossing"))
+
+
+def pole_response(time, target, tau):
+    """A one-pole stage driven by a piecewise-linear target, from rest."""
+    output = np.empty_like(target)
+    output[0] = target[0]
+    for k in range(len(time) - 1):
+        step = time[k + 1] - time[k]
+        slope = (target[k + 1] - target[k]) / step
+        decay = math.exp(-step / tau)
+        output[k + 1] = (target[k + 1] - slope * tau
+                         + (output[k] - target[k] + slope * tau) * decay)
+    return output
+
+
+def fit_slewing_pole(time, target, reference, level=0.0):
+    """Time constant at which a one-pole stage driven by target crosses level,
+    on average over the step's two edges, when the transistors' output did."""
+    time = np.asarray(time, dtype=float)
+    target = np.asarray(target, dtype=float)
+
+    def lateness(tau):
+        output = pole_response(time, target, tau)
+        try:
+            crossed = edge_times(time, output, level)
+        except FitError:
+            return math.inf
+        return float(np.mean(np.array(crossed) - np.array(reference)))
+
+    low, high = 1e-12, 1e-7
+    if lateness(low) > 0 or lateness(high) < 0:
+        raise FitError("no time constant reproduces the step's crossings")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if lateness(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
+def fit_parameters(ops, ac, step, vccd, vbus=2.5):
+    """Model parameters from the operating points, the open-loop AC run and the
+    closed-loop step, as {name: value}."""
+    balanced = ops["balanced"]
+    vdd = balanced["v(vdda)"]
+
+    def din(tag):
+        return ops[tag]["inp"] - ops[tag]["inn"]
+
+    # network
+    k_difference = din("difference 0.5") - din("difference -0.5")
+    k_common = (din("common 7") - din("common -2")) / 9.0
+    k_a = k_difference + k_common / 2
+    k_b = k_difference - k_common / 2
+    vcm_ratio = balanced["v(vcm)"] / vdd
+    current_low = ops["common -2"]["v(bus_current)"]
+    current_high = ops["common 7"]["v(bus_current)"]
+    if current_high <= current_low:
+        raise FitError("bus current does not rise with the bus voltage")
+    r_bus = 9.0 / (current_high - current_low)
+    v_bus_open = 7.0 - current_high * r_bus
+    k_feedback = (din("feedback high") - din("feedback low")) / (2 * vdd)
+    if k_difference <= 0 or k_feedback <= 0:
+        raise FitError(f"network gain {k_difference:g} or feedback {k_feedback:g} not positive")
+
+    # network and stage 1, small signal at balance
+    frequency, (network, first, second, decision) = ac["balanced"]
+    k_ac, tau_network = fit_pole(frequency, network)
+    gain1, tau1_balanced = fit_pole(frequency, first / network)
+    gain2 = fit_pole(frequency, second / first)[0]
+    gain_comparator = fit_pole(frequency, decision / second)[0]
+    for name, gain in (("network", k_ac), ("stage 1", gain1), ("stage 2", gain2),
+                       ("comparator", gain_comparator)):
+        if gain <= 0:
+            raise FitError(f"{name} gain {gain:g} is not positive")
+
+    # stage 1's own pole with stage 2 in its limit; the rest of the balanced
+    # pole is stage 2's miller charge, which limits with it
+    frequency, (network, first) = ac["stage1"]
+    tau1 = fit_pole(frequency, first / network)[1]
+    miller1 = max(tau1_balanced - tau1, 0.0) / gain2
+
+    # limits, from the saturated operating points
+    limit1 = (ops["difference 1.5"]["stage1"] - ops["difference -1.5"]["stage1"]) / 2
+    limit2 = (ops["difference 1.5"]["stage2"] - ops["difference -1.5"]["stage2"]) / 2
+    if limit1 <= 0 or limit2 <= 0:
+        raise FitError("preamp limits are not positive")
+
+    # offset, referred to the network's output
+    network_model = (k_a - k_b) * (vbus - vcm_ratio * vdd)
+    offset = network_model - balanced["stage2"] / (gain1 * gain2)
+
+    # stage 2, the comparator and the output stage slew, so their poles come
+    # from the closed-loop step, each driven by the transistors' own input
+    time, (first, second, comparator, ro, supply) = step
+    swing = vdd / 2
+    trip = balanced["comparator"]
+    tau2 = fit_slewing_pole(time, limit2 * np.tanh(gain2 * first / limit2),
+                            edge_times(time, second, 0.0))
+    tau_comparator = fit_slewing_pole(
+        time, trip + swing * np.tanh(gain_comparator * second / swing),
+        edge_times(time, comparator, trip), level=trip)
+    tau_output = fit_slewing_pole(time, np.tanh(GAIN_INVERTERS * (comparator - trip) / swing),
+                                  edge_times(time, ro, vccd / 2))
+    i_active = float(np.mean(supply[time > 80e-9]))
+
+    return {
+        "k_a": k_a, "k_b": k_b, "vcm_ratio": vcm_ratio, "r_bus": r_bus,
+        "v_bus_open": v_bus_open, "k_feedback": k_feedback, "tau_network": tau_network,
+        "offset": offset, "gain1": gain1, "limit1": limit1, "tau1": tau1,
+        "miller1": miller1, "gain2": gain2, "limit2": limit2, "tau2": tau2,
+        "gain_comparator": gain_comparator, "tau_comparator": tau_comparator,
+        "gain_inverters": GAIN_INVERTERS, "tau_output": tau_output, "i_active": i_active,
+    }
+
+
+def model_card(parameters, name="rx"):
+    values = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
+    return f".model {name} cusp_receiver_model {values}\n"
+
+
+def read_measures(text, names):
+    """Values of .meas results printed as 'name = value'; a failed measure fails."""
+    values = {}
+    for name in names:
+        if re.search(rf"^\s*meas\S*\s+\S+\s+{name}\b.*failed", text, re.MULTILINE | re.IGNORECASE):
+            raise FitError(f"measure {name} failed")
+        found = re.findall(rf"^\s*{name}\s*=\s*({NUMBER})", text, re.MULTILINE)
+        if len(found) != 1:
+            raise FitError(f"measure {name} printed {len(found)} times")
+        values[name] = float(found[0])
+    return values
+
+
+def delay_error(transistor, model):
+    """Largest relative delay error in percent over matching runs and edges."""
+    if set(transistor) != set(model) or not transistor:
+        raise FitError("transistor and model runs differ")
+    worst = 0.0
+    for key in transistor:
+        for edge in ("tplh", "tphl"):
+            reference = transistor[key][edge]
+            if reference <= 0 or model[key][edge] <= 0:
+                raise FitError(f"{edge} at {key} is not positive")
+            worst = max(worst, abs(model[key][edge] - reference) / reference * 100)
+    return worst
+
+
+def thresholds(time, difference, ro, vccd):
+    """Bus difference at ro's rising and falling crossings of its middle."""
+    rising = crossings(time, ro, vccd / 2, 1)
+    falling = crossings(time, ro, vccd / 2, -1)
+    if rising.size != 1 or falling.size != 1:
+        raise FitError(f"ro crossed {rising.size} times up and {falling.size} times down")
+    return (float(np.interp(rising[0], time, difference)),
+            float(np.interp(falling[0], time, difference)))
+
+
+def run_ngspice(deck_text, name, folder):
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
+        raise FitError(f"ngspice failed on {deck.name}, see {log}")
+    return result.stdout
+
+
+def probe_lines(netlist):
+    text = Path(netlist).read_text()
+    flavour = "extracted" if "xpreamp_d1p" in text.lower() else "schematic"
+    net = PROBES[flavour]
+    return flavour, (
+        f"Binp inp 0 v=v({net['inp']})\n"
+        f"Binn inn 0 v=v({net['inn']})\n"
+        f"Bstage1 stage1 0 v=v({net['d1n']})-v({net['d1p']})\n"
+        f"Bstage2 stage2 0 v=v({net['outp']})-v({net['outn']})\n"
+        f"Bcomparator comparator 0 v=v({net['co']})\n")
+
+
+def includes(*paths):
+    return "".join(f".include {Path(path).resolve()}\n" for path in paths)
+
+
+def square_deck(title, head, dut, vcm):
+    return (f"{title}\n{head}"
+            f".param vcm={vcm} rate_mbps=25\n.param bit={{1u/rate_mbps}} tstart=1.5u\n"
+            + includes(BENCH / "bus_square.inc") + dut
+            + ".tran 0.1n {tstart+6*bit}\n.save v(ab) v(ro)\n.end\n")
+
+
+def ramp_deck(head, card):
+    # 60 mV each way over 10 us, so the model's delay moves a threshold by 0.1 mV
+    return ("cusp-receiver model thresholds, slow triangle\n" + head + card
+            + "Vdda vdda 0 {vdd}\nVccd vccd 0 {vccd}\nVen en 0 {vccd}\nVhold hold 0 0\n"
+            "Vdiff diff 0 pwl(0 -60m 1u -60m 11u 60m 21u -60m)\n"
+            "Ba a 0 v=2.5+v(diff)/2\nBb b 0 v=2.5-v(diff)/2\n"
+            "Nrx a b ro en hold vdda vccd 0 rx\n"
+            ".control\ntran 5n 21u\nwrdata ramp.txt v(diff) v(ro)\n.endc\n.end\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--header", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--dir", required=True)
+    parser.add_argument("--vccd", type=float, required=True)
+    parser.add_argument("--vcm", type=float, nargs="+", default=[-2.0, 7.0])
+    args = parser.parse_args(argv)
+
+    folder = Path(args.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (args.header, args.netlist):
+        if not Path(path).is_file():
+            raise FitError(f"missing {path}")
+    if not OSDI.is_file():
+        raise FitError(f"missing {OSDI}: run make model")
+    (folder / ".spiceinit").write_text(SPICEINIT + f"osdi {OSDI}\n")
+
+    # block fits
+    flavour, probes = probe_lines(args.netlist)
+    cells = includes(args.header, args.netlist, BENCH / "common.inc")
+    text = run_ngspice("cusp-receiver model fit, open loop\n" + cells + probes
+                       + includes(BENCH / "model_blocks.inc") + ".end\n", "fit_blocks", folder)
+    ops = read_ops(text)
+    ac = {"balanced": read_columns(folder / "fit_ac_balanced.txt", 4, complex_values=True),
+          "stage1": read_columns(folder / "fit_ac_stage1.txt", 2, complex_values=True)}
+    run_ngspice("cusp-receiver model fit, closed-loop step\n" + cells + probes
+                + includes(BENCH / "model_step.inc") + ".end\n", "fit_step", folder)
+    step = read_columns(folder / "fit_step.txt", 5)
+    parameters = fit_parameters(ops, ac, step, args.vccd)
+    card = model_card(parameters)
+    (folder / "model_card.spice").write_text(f"* fitted on the {flavour} core\n" + card)
+
+    # same drive, transistors and model
+    transistor, model = {}, {}
+    for vcm in args.vcm:
+        key = f"vcm {vcm:g}"
+        dut = (includes(ROOT / "circuit" / "cusp_receiver.spice")
+               + "Vref vref 0 {vdd}\nXiref ibias vref 0 bench_iref\n"
+               "Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver\n")
+        output = run_ngspice(square_deck("cusp-receiver delay, transistors", cells, dut, vcm),
+                             f"delay_transistors_{vcm:g}", folder)
+        transistor[key] = read_measures(output, ("tplh", "tphl"))
+        dut = card + "Nrx a b ro en hold vdda vccd 0 rx\n"
+        output = run_ngspice(square_deck("cusp-receiver delay, model", cells, dut, vcm),
+                             f"delay_model_{vcm:g}", folder)
+        model[key] = read_measures(output, ("tplh", "tphl"))
+
+    # the model's own thresholds
+    run_ngspice(ramp_deck(includes(args.header), card), "ramp_model", folder)
+    time, (difference, ro) = read_columns(folder / "ramp.txt", 2)
+    rising, falling = thresholds(time, difference, ro, args.vccd)
+
+    with open(folder / "model_delays.txt", "w") as record:
+        for key in transistor:
+            record.write(f"{key} transistors {transistor[key]['tplh']:.4e} {transistor[key]['tphl']:.4e}"
+                         f" model {model[key]['tplh']:.4e} {model[key]['tphl']:.4e}\n")
+    print(f"delay_error_pct = {delay_error(transistor, model):.2f}")
+    print(f"model_delay_ns = {max(max(v.values()) for v in model.values()) * 1e9:.3f}")
+    print(f"transistor_delay_ns = {max(max(v.values()) for v in transistor.values()) * 1e9:.3f}")
+    print(f"model_hysteresis_mv = {(rising - falling) * 1e3:.2f}")
+    print(f"model_offset_mv = {(rising + falling) / 2 * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except FitError as error:
+        print(f"model fit failed: {error}", file=sys.stderr)
+        sys.exit(1)
