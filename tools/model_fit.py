@@ -339,13 +339,13 @@ def square_deck(title, head, dut, vcm):
 
 
 def ramp_deck(head, card):
-    # 60 mV each way over 10 us, so the model's delay moves a threshold by 0.1 mV
+    # 250 mV each way over 20 us, so the model's delay moves a threshold by 0.3 mV
     return ("cusp-receiver model thresholds, slow triangle\n" + head + card
             + "Vdda vdda 0 {vdd}\nVccd vccd 0 {vccd}\nVen en 0 {vccd}\nVhold hold 0 0\n"
-            "Vdiff diff 0 pwl(0 -60m 1u -60m 11u 60m 21u -60m)\n"
+            "Vdiff diff 0 pwl(0 -250m 1u -250m 21u 250m 41u -250m)\n"
             "Ba a 0 v=2.5+v(diff)/2\nBb b 0 v=2.5-v(diff)/2\n"
             "Nrx a b ro en hold vdda vccd 0 rx\n"
-            ".control\ntran 5n 21u\nwrdata ramp.txt v(diff) v(ro)\n.endc\n.end\n")
+            ".control\ntran 5n 41u\nwrdata ramp.txt v(diff) v(ro)\n.endc\n.end\n")
 
 
 def main(argv=None):
