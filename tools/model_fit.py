@@ -331,11 +331,12 @@ def includes(*paths):
     return "".join(f".include {Path(path).resolve()}\n" for path in paths)
 
 
-def square_deck(title, head, dut, vcm):
+def square_deck(title, head, dut, vcm, record):
     return (f"{title}\n{head}"
             f".param vcm={vcm} rate_mbps=25\n.param bit={{1u/rate_mbps}} tstart=1.5u\n"
             + includes(BENCH / "bus_square.inc") + dut
-            + ".tran 0.1n {tstart+6*bit}\n.save v(ab) v(ro)\n.end\n")
+            + ".tran 0.1n {tstart+6*bit}\n.save v(ab) v(ro)\n"
+            f".control\nrun\nwrdata {record} v(ab) v(ro)\n.endc\n.end\n")
 
 
 def ramp_deck(head, card):
@@ -348,6 +349,36 @@ def ramp_deck(head, card):
             ".control\ntran 5n 41u\nwrdata ramp.txt v(diff) v(ro)\n.endc\n.end\n")
 
 
+def prepare(folder, header, netlist):
+    """A run folder with its own start-up file, once every input is there."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise FitError(f"missing {path}")
+    if not OSDI.is_file():
+        raise FitError(f"missing {OSDI}: run make model")
+    (folder / ".spiceinit").write_text(SPICEINIT + f"osdi {OSDI}\n")
+    return folder
+
+
+def fit_model(header, netlist, folder, vccd):
+    """Fit the model at the header's corner; returns its .model card."""
+    flavour, probes = probe_lines(netlist)
+    cells = includes(header, netlist, BENCH / "common.inc")
+    text = run_ngspice("cusp-receiver model fit, open loop\n" + cells + probes
+                       + includes(BENCH / "model_blocks.inc") + ".end\n", "fit_blocks", folder)
+    ops = read_ops(text)
+    ac = {"balanced": read_columns(folder / "fit_ac_balanced.txt", 4, complex_values=True),
+          "stage1": read_columns(folder / "fit_ac_stage1.txt", 2, complex_values=True)}
+    run_ngspice("cusp-receiver model fit, closed-loop step\n" + cells + probes
+                + includes(BENCH / "model_step.inc") + ".end\n", "fit_step", folder)
+    step = read_columns(folder / "fit_step.txt", 5)
+    card = model_card(fit_parameters(ops, ac, step, vccd))
+    (folder / "model_card.spice").write_text(f"* fitted on the {flavour} core\n" + card)
+    return card
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--header", required=True)
@@ -357,29 +388,9 @@ def main(argv=None):
     parser.add_argument("--vcm", type=float, nargs="+", default=[-2.0, 7.0])
     args = parser.parse_args(argv)
 
-    folder = Path(args.dir)
-    folder.mkdir(parents=True, exist_ok=True)
-    for path in (args.header, args.netlist):
-        if not Path(path).is_file():
-            raise FitError(f"missing {path}")
-    if not OSDI.is_file():
-        raise FitError(f"missing {OSDI}: run make model")
-    (folder / ".spiceinit").write_text(SPICEINIT + f"osdi {OSDI}\n")
-
-    # block fits
-    flavour, probes = probe_lines(args.netlist)
+    folder = prepare(args.dir, args.header, args.netlist)
+    card = fit_model(args.header, args.netlist, folder, args.vccd)
     cells = includes(args.header, args.netlist, BENCH / "common.inc")
-    text = run_ngspice("cusp-receiver model fit, open loop\n" + cells + probes
-                       + includes(BENCH / "model_blocks.inc") + ".end\n", "fit_blocks", folder)
-    ops = read_ops(text)
-    ac = {"balanced": read_columns(folder / "fit_ac_balanced.txt", 4, complex_values=True),
-          "stage1": read_columns(folder / "fit_ac_stage1.txt", 2, complex_values=True)}
-    run_ngspice("cusp-receiver model fit, closed-loop step\n" + cells + probes
-                + includes(BENCH / "model_step.inc") + ".end\n", "fit_step", folder)
-    step = read_columns(folder / "fit_step.txt", 5)
-    parameters = fit_parameters(ops, ac, step, args.vccd)
-    card = model_card(parameters)
-    (folder / "model_card.spice").write_text(f"* fitted on the {flavour} core\n" + card)
 
     # same drive, transistors and model
     transistor, model = {}, {}
@@ -388,11 +399,13 @@ def main(argv=None):
         dut = (includes(ROOT / "circuit" / "cusp_receiver.spice")
                + "Vref vref 0 {vdd}\nXiref ibias vref 0 bench_iref\n"
                "Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver\n")
-        output = run_ngspice(square_deck("cusp-receiver delay, transistors", cells, dut, vcm),
+        output = run_ngspice(square_deck("cusp-receiver delay, transistors", cells, dut, vcm,
+                                         f"square_transistors_{vcm:g}.txt"),
                              f"delay_transistors_{vcm:g}", folder)
         transistor[key] = read_measures(output, ("tplh", "tphl"))
         dut = card + "Nrx a b ro en hold vdda vccd 0 rx\n"
-        output = run_ngspice(square_deck("cusp-receiver delay, model", cells, dut, vcm),
+        output = run_ngspice(square_deck("cusp-receiver delay, model", cells, dut, vcm,
+                                         f"square_model_{vcm:g}.txt"),
                              f"delay_model_{vcm:g}", folder)
         model[key] = read_measures(output, ("tplh", "tphl"))
 
