@@ -37,6 +37,12 @@ signoff: wake layout
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=$$?; \
 	exit $$status
 
+.PHONY: flow
+
+# sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	flow/wake_flow.sh
+
 pending:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
