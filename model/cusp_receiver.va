@@ -5,36 +5,37 @@ module cusp_receiver_model(a, b, ro, en, hold, vdda, vccd, vss);
     electrical a, b, ro, en, hold, vdda, vccd, vss;
 
     // states: volts on a one-ohm, tau-farad node
+    // defaults: the model bench's fit at tt on the extracted core
     electrical network, stage1, stage2, comparator, shifter, bias;
 
     // network, each wire into its input node
     parameter real k_a = 0.0798 from (0:1);
     parameter real k_b = 0.0798 from (0:1);
     parameter real vcm_ratio = 0.503 from (0:1);
-    parameter real r_bus = 72e3 from (0:inf);
-    parameter real v_bus_open = 2.0;
-    parameter real k_feedback = 0.0006 from [0:1);
-    parameter real tau_network = 4e-9 from (0:inf);
+    parameter real r_bus = 59.2e3 from (0:inf);
+    parameter real v_bus_open = 1.95;
+    parameter real k_feedback = 0.00057 from [0:1);
+    parameter real tau_network = 5.2e-9 from (0:inf);
 
     // preamp, two resistively loaded pairs
     parameter real offset = 0;
-    parameter real gain1 = 12 from (0:inf);
-    parameter real limit1 = 0.9 from (0:inf);
-    parameter real tau1 = 3.3e-9 from (0:inf);
-    parameter real miller1 = 0.11e-9 from [0:inf);
-    parameter real gain2 = 12 from (0:inf);
-    parameter real limit2 = 1.8 from (0:inf);
-    parameter real tau2 = 1.4e-9 from (0:inf);
+    parameter real gain1 = 12.2 from (0:inf);
+    parameter real limit1 = 1.28 from (0:inf);
+    parameter real tau1 = 3.26e-9 from (0:inf);
+    parameter real miller1 = 0.112e-9 from [0:inf);
+    parameter real gain2 = 11.6 from (0:inf);
+    parameter real limit2 = 1.80 from (0:inf);
+    parameter real tau2 = 1.27e-9 from (0:inf);
 
     // comparator and output stage
-    parameter real gain_comparator = 22 from (0:inf);
-    parameter real tau_comparator = 0.75e-9 from (0:inf);
+    parameter real gain_comparator = 22.6 from (0:inf);
+    parameter real tau_comparator = 0.79e-9 from (0:inf);
     parameter real gain_inverters = 50 from (0:inf);
-    parameter real tau_output = 1.5e-9 from (0:inf);
+    parameter real tau_output = 1.34e-9 from (0:inf);
 
     // bias and supply
     parameter real tau_bias = 200e-9 from (0:inf);
-    parameter real i_active = 0.46e-3 from [0:inf);
+    parameter real i_active = 0.41e-3 from [0:inf);
     parameter real v_logic_edge = 0.02 from (0:inf);
     parameter real r_output = 100 from (0:inf);
 
