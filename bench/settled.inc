@@ -20,6 +20,7 @@ if $celsius < 500
   option temp = $celsius
 end
 tran 2n 12u
+wrdata transfer.txt v(ab) v(decide)
 meas tran coarse_rise find v(ab) when v(decide)=0.5 td=$tstart rise=1
 meas tran coarse_fall find v(ab) when v(decide)=0.5 td=$tstart fall=1
 let lead = 0.02

@@ -22,14 +22,27 @@ Rb b_src b 50
 Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 
-* bus low: the time to the falling edge that makes the bit correct
-.meas tran twake trig v(pd) val={vccd/2} fall=1 targ v(ro) val={vccd/2} fall=1
-.meas tran t_wake_us param='twake*1e6'
-* bus high: any low excursion of ro is a dip
-.meas tran ro_min_v min v(ro) from=20n to=2.4u
-.meas tran ro_dips param='ro_min_v < vccd/2 ? 1 : 0'
 * the kit flip-flops need steps of 0.2 ns at most: 1 ns steps lost or added counts at ff_hot
 .option method=gear
 .tran 0.2n 2.4u
-.save v(pd) v(ro) v(hold) v(en)
+.save v(pd) v(ro) v(hold) v(en) v(vccd) v(a) v(b)
+
+.control
+run
+wrdata wake.txt v(pd) v(en) v(hold) v(ro)
+let half = v(vccd)[0] / 2
+
+* bus low: the time to the falling edge that makes the bit correct
+let bus_low = v(a)[0] lt v(b)[0]
+if bus_low
+  meas tran twake trig v(pd) val=$&half fall=1 targ v(ro) val=$&half fall=1
+  let t_wake_us = twake * 1e6
+  print t_wake_us
+end
+
+* bus high: any low excursion of ro is a dip
+meas tran ro_min_v min v(ro) from=20n to=2.4u
+let ro_dips = ro_min_v lt half
+print ro_dips
+.endc
 .end
