@@ -142,3 +142,70 @@ that crosses them couples to both alike, and each riser is placed where it
 adds the least track along the inputs. OUT and OUTB now couple 0.06 fF to
 each input, with no imbalance in the extraction, and INP - INN steps cleanly
 by +3.78 mV.
+
+Small-signal poles put the model 78% slow
+-----------------------------------------
+
+The first fit took every pole from the phase of the open-loop AC run at
+balance, and the model bench at tt read a model delay of 16.5 ns against
+9.5 ns on the transistors. Crossing times taken stage by stage in a step of
+the extracted core showed the network and stage 1 within 0.1 ns, but stage 2
+6.8 ns late and the comparator 0.5 ns late. Stage 2's pole at balance (9.7 ns)
+is mostly the Bazes input's Miller capacitance, multiplied by the
+comparator's gain of 22, which collapses once the comparator limits. Stage 1's
+own pole is now taken with stage 2 driven into its limit, and the rest of its
+balanced pole becomes a Miller term on stage 2's limited output. Stage 2, the
+comparator and the output stage, which slew, take their poles from the
+closed-loop step, each driven by the transistors' own input waveform. The
+model then read 9.53 ns against 9.50 ns (2.7%).
+
+Voltage-driven output and tanh made the model's operating point fail
+--------------------------------------------------------------------
+
+The first compiled model left RO at nan and every operating point failed.
+OpenVAF's tanh overflows for large arguments during Newton steps, and the
+output was an ideal voltage contribution. The model now clamps tanh's
+argument at 30 and drives RO through a 100 ohm output resistance.
+
+Control-block measures ran twice in the wake bench
+--------------------------------------------------
+
+Adding a control block with run and wrdata to the wake bench, which still
+held its .meas lines, made ngspice evaluate the measures a second time, and
+the parameter measures then failed (wake bench, tt). The measures now live in
+the control block, and the time to a correct bit is measured only with the
+bus low, where RO has the falling edge that it needs.
+
+Clock gate left without supplies in the flow
+--------------------------------------------
+
+Marking the sequencer's clock gate don't-touch made the flow's power-grid step
+skip it with only a warning (ODB-0383), so its VPWR, VGND, VPB and VNB stayed
+unconnected in the routed netlist. The flow's keep script now lifts the mark,
+connects the supplies and sets the mark again, before floorplanning and after
+the power grid.
+
+Hold repair doubled the sequencer
+---------------------------------
+
+The first flow run added 12 hold buffers on 8 counter endpoints of a block of
+about 20 logic cells, because 0.2 ns of clock uncertainty on hold and a
+0.2 ns hold margin stood against about 0.45 ns from clock to data input at
+the fast corner. Hold uncertainty is now 0.05 ns with a 0.1 ns margin. No
+buffer is added and the hold slack is 0.155 ns.
+
+Slow corner taken at the wrong temperature
+------------------------------------------
+
+The flow's first slow corner was the kit's ss library at 100 C. At 1.60 V the
+ss library at -40 C is slower (temperature inversion): the routed block's
+worst setup slack read 9.07 ns at 100 C and 8.88 ns at -40 C. The slow corner
+now uses the -40 C library.
+
+Empty router report read as clean
+---------------------------------
+
+The detailed router writes an empty DRC report when it finds no violation, so
+the report cannot tell a clean route from a missing one. The flow's reader
+takes the count from the route's metrics file and fails when the count is
+absent.
