@@ -1,5 +1,6 @@
 PYTHON ?= python3
 YOSYS ?= yosys
+OPENVAF ?= openvaf
 SIGNOFF ?= signoff
 CONFIG = signoff/cusp_receiver.toml
 CORE_CONFIG = signoff/cusp_core.toml
@@ -7,7 +8,7 @@ JOBS ?= $(shell nproc)
 
 .PHONY: all deps wake model logic layout tables test function signoff crossings pending ci clean
 
-all: wake layout
+all: wake model layout
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -25,7 +26,7 @@ model: build/model/cusp_receiver.osdi
 
 build/model/cusp_receiver.osdi: model/cusp_receiver.va
 	mkdir -p build/model
-	openvaf model/cusp_receiver.va -o $@
+	$(OPENVAF) $< -o $@
 
 KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 WAKE_SOURCES = rtl/cusp_wake.sv $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
@@ -48,11 +49,17 @@ function: deps wake layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt -j 2
 
 # both configurations run even when the first fails
-signoff: wake layout
+signoff: wake model layout
 	status=0; \
 	$(SIGNOFF) run $(CORE_CONFIG) -j $(JOBS) || status=$$?; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=$$?; \
 	exit $$status
+
+.PHONY: flow
+
+# sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	flow/wake_flow.sh
 
 pending:
 	@echo "signoff/pending:"
@@ -61,7 +68,7 @@ pending:
 ci: test signoff pending
 
 clean:
-	rm -rf build/rtl build/tables build/layout build/signoff build/crossings
+	rm -rf build/rtl build/model build/tables build/layout build/signoff build/crossings
 
 layout: build/layout/cusp_core.gds doc/plots/core_layout.png
 
