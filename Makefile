@@ -68,7 +68,7 @@ pending:
 ci: test signoff pending
 
 clean:
-	rm -rf build/rtl build/model build/tables build/layout build/signoff build/crossings
+	rm -rf build/rtl build/model build/logic build/flow build/tables build/layout build/signoff build/crossings
 
 layout: build/layout/cusp_core.gds doc/plots/core_layout.png
 

@@ -209,3 +209,38 @@ The detailed router writes an empty DRC report when it finds no violation, so
 the report cannot tell a clean route from a missing one. The flow's reader
 takes the count from the route's metrics file and fails when the count is
 absent.
+
+Icarus read a known concatenation as unknown
+--------------------------------------------
+
+The first reset test counted 351 unknown outputs while every bit was known,
+because Icarus 13 returns 1 for $isunknown of a concatenation such as
+{en, hold, ready} when all its bits are known. The test now checks the outputs
+as one vector and reads 0, and copies of the sequencer with the counter or
+HOLD left out of the reset read thousands of unknowns.
+
+Co-simulation ran without its vvp file
+--------------------------------------
+
+With the compiled sequencer missing, ngspice warned of mismatched XSPICE and
+co-simulator input counts, went on with EN, HOLD and READY at 0 and exited 0
+(or hung). The logic bench now copies the vvp file into its run folder first,
+so a missing build stops at the copy, and it fails on any error, "unable to
+open" or "mismatched" in ngspice's log. ngspice also reads the .spiceinit
+beside the deck rather than in the working folder, so the deck, the vvp file
+and the compiled model are copied together.
+
+An unknown sequencer output passed as high
+------------------------------------------
+
+A copy of the sequencer whose registers had no reset put EN, HOLD and READY at
+the bridge's unknown level of 0.90 V. The model then drove RO to 0.90004 V,
+just above VCCD/2, which read as held high. The logic checker now counts a
+level only above 0.7 VCCD or below 0.3 VCCD.
+
+Bit counts moved with rounding
+------------------------------
+
+The logic checker's first placement of bit middles dropped a bit wherever a
+bound came out as an exact equality, so the same bus gave 44 or 49 bits. The
+checker now rounds the number of bits between two bus crossings.
