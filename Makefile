@@ -6,7 +6,7 @@ CONFIG = signoff/cusp_receiver.toml
 CORE_CONFIG = signoff/cusp_core.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps wake model logic layout tables test function signoff crossings pending ci clean
+.PHONY: all deps wake model logic layout tables test function signoff crossings pending ci clean datasheet
 
 all: wake model layout
 
@@ -94,3 +94,9 @@ crossings: wake layout
 	$(PYTHON) tools/crossings_page.py build/crossings --config bench/crossings.toml \
 	--benches $(CROSSING_BENCHES) --corners $(CROSSINGS) \
 	--commit "$$(cat build/crossings/commit)" -o doc/crossings.rst
+
+# the datasheet's plots and table from one run of the receiver's configuration
+RUN ?= build/signoff/cusp_receiver
+datasheet:
+	test -n "$(LABEL)" || { echo "set LABEL to name the run" >&2; exit 1; }
+	$(PYTHON) tools/datasheet.py --run $(RUN) --label "$(LABEL)" --plots doc/plots --table doc/characteristics.rst

@@ -174,7 +174,10 @@ Adding a control block with run and wrdata to the wake bench, which still
 held its .meas lines, made ngspice evaluate the measures a second time, and
 the parameter measures then failed (wake bench, tt). The measures now live in
 the control block, and the time to a correct bit is measured only with the
-bus low, where RO has the falling edge that it needs.
+bus low, where RO has the falling edge that it needs. The model bench's delay
+decks, which share the delay bench's measures, met the same in the first CI
+run with the model (every corner read "measure tplh printed 2 times"). The
+model bench now takes each delay when both evaluations agree.
 
 Clock gate left without supplies in the flow
 --------------------------------------------

@@ -110,6 +110,13 @@ def test_failed_measure_fails():
         model_fit.read_measures((CASES / "measures_failed.txt").read_text(), ("tplh", "tphl"))
 
 
+def test_repeated_measure_must_agree():
+    text = (CASES / "measures_good.txt").read_text()
+    assert model_fit.read_measures(text + text, ("tplh",)) == {"tplh": pytest.approx(9.527648e-9)}
+    with pytest.raises(FitError):
+        model_fit.read_measures(text + "tplh = 9.6e-09\n", ("tplh",))
+
+
 def test_missing_measure_fails():
     with pytest.raises(FitError):
         model_fit.read_measures("tplh = 1e-9\n", ("tplh", "tphl"))

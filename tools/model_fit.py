@@ -272,10 +272,12 @@ def read_measures(text, names):
     for name in names:
         if re.search(rf"^\s*meas\S*\s+\S+\s+{name}\b.*failed", text, re.MULTILINE | re.IGNORECASE):
             raise FitError(f"measure {name} failed")
-        found = re.findall(rf"^\s*{name}\s*=\s*({NUMBER})", text, re.MULTILINE)
+        # a control block's run evaluates the deck's measures a second time
+        found = {float(value) for value in
+                 re.findall(rf"^\s*{name}\s*=\s*({NUMBER})", text, re.MULTILINE)}
         if len(found) != 1:
-            raise FitError(f"measure {name} printed {len(found)} times")
-        values[name] = float(found[0])
+            raise FitError(f"measure {name} gave {len(found)} different values")
+        values[name] = found.pop()
     return values
 
 

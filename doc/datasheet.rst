@@ -1,0 +1,305 @@
+cusp-receiver
+=============
+
+cusp-receiver is the differential line receiver of the wired management port
+on an optical-link transceiver chip. It is a SKY130 hard macro that receives a
+multidrop bus (A, B) over common modes from -2 V to +7 V and gives one 1.8 V
+logic bit (RO) at 25 Mb/s. It powers down to well under a microamp and wakes
+under the control of its own sequencer in a defined time.
+
+Design
+------
+
+Each bus wire drives a res_high_po divider of about 13 to one toward a common
+node (VCM), which a class-AB source-follower pair holds near VDDA/2. A pull-up
+leg lifts each input node about 0.3 V above VCM, so the NMOS input pair of the
+preamplifier works over the whole bus range. Two resistively loaded
+differential pairs amplify the difference and set the common mode at the centre
+of the comparator's input window. A self-biased complementary (Bazes)
+comparator decides, and two inverters behind it give the loop the gain to fold
+exactly at the network's threshold. The comparator's two outputs drive a level
+shifter to RO and a pair of resistive feedback tees back into the input nodes.
+The hysteresis is therefore a resistor ratio times VDDA, and it follows neither
+temperature nor process. The network, preamplifier and comparator form one
+drawn core.
+
+::
+
+   A --[Rin 54k]--+-- INP --> preamp --> Bazes comparator --+--> OUT/OUTB --> level shifter --> RO
+                  |  (stage 1, stage 2)   + 2 inverters, nor |                 + hold gate
+       VDDA-[sw]-[Rup 24k]                                  |
+                  |-[Rg 6k]-- VCM <-- class-AB follower     +--> feedback tee (120k, 120k, 2k) --> INP/INN
+   B --(mirror image to INN)
+   IBIAS --> bias, EN level shifter, power-down switches, VCM pre-charge
+   CLK, RST_N, PD --> cusp_wake sequencer --> EN, HOLD, READY
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - A, B
+     - input
+     - bus, -2 V to +7 V
+     - Bus wires. Each pin touches only res_high_po bodies.
+   * - RO
+     - output
+     - VCCD
+     - High when A - B is above the rising threshold. High in power-down, during the wake and while VDDA is absent.
+   * - EN
+     - input
+     - VCCD
+     - Enable from the sequencer, high to run. Read as power-down when VCCD is absent.
+   * - HOLD
+     - input
+     - VCCD
+     - Forces RO high.
+   * - IBIAS
+     - input
+     - VDDA
+     - 10 uA reference current sunk by the macro, opened in power-down.
+   * - VDDA
+     - supply
+     - 3.0 to 3.6 V
+     - Analog supply.
+   * - VCCD
+     - supply
+     - 1.62 to 1.98 V
+     - Logic supply.
+   * - VSS
+     - ground
+     -
+     - One ground for both domains.
+
+The sequencer ``cusp_wake`` has the ports CLK (25 MHz management clock), RST_N
+(active low), PD (power-down request, active high), EN, HOLD and READY.
+
+Power states and supply order
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Entered by
+     - EN
+     - HOLD
+     - READY
+     - RO
+   * - Off
+     - PD high or RST_N low, at once and without a clock
+     - low
+     - high
+     - low
+     - high
+   * - Waking
+     - PD and RST_N released, two clock edges later
+     - high
+     - high
+     - low
+     - high
+   * - On
+     - HOLD_CYCLES (32) clock edges after EN rose
+     - high
+     - low
+     - high
+     - follows A - B
+
+In Off every bias mirror, the follower, the pull-up legs and both comparator
+tails are opened, VCM is pre-charged to VSS, and the sequencer's clock is
+stopped by a kit clock gate, so only the gate's own clock pin toggles. A stopped
+CLK freezes the wake where it is, and the count resumes on the next clock edge.
+
+PD must be held high (or RST_N low) until VDDA is within its range. RO stays
+high while VDDA is absent, but a VDDA ramp after the sequencer has released RO
+passes through levels at which the comparator does not work, and RO can then
+fall.
+
+Electrical characteristics
+--------------------------
+
+The table gives the least, typical and largest value of each figure over the
+four sign-off corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and
+capacitors high), ss_hot (3.0 V, 105 C, high) and ff_hot (3.6 V, 105 C, low),
+with VCCD at 1.8, 1.62 and 1.98 V. Typical is the mean of the tt values. Every
+figure comes from RUN_LABEL. In that run the core (network, preamplifier and
+comparator) is simulated from its Magic extraction (capacitance only), and the
+follower, bias and output blocks and the sequencer's kit cells from their
+schematic netlists. The three model rows come from the Verilog-A model, fitted
+at each corner in the same run.
+
+.. include:: characteristics.rst
+
+Offset and mismatch
+-------------------
+
+No trim is applied. Over |offset_samples| fixed-seed mismatch samples at tt,
+at bus common modes of -2 V and 7 V, the input offset (the mean of the rising
+and falling thresholds) has a mean of |offset_mean| and a sigma of
+|offset_sigma|. The extreme thresholds over the same samples are
+|mismatch_rise| rising and |mismatch_fall| falling, against the
+specification's +/-200 mV.
+
+Crossings
+---------
+
+Each block's shortest bench was also run at seven crossings of the
+specification's ranges, outside CI: ss cold with low resistors, ff hot at
+3.0 V, sf and fs at both ends of the temperature range, and fs hot at 3.6 V.
+That run (``make crossings`` on commit ec9d38c, core extracted) met 91 of 91
+rows. Its largest power-down current, 0.37 uA, is at fs, 3.6 V and 105 C. The
+record is in the crossings page of this folder.
+
+Wake timing
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time after PD falls
+   * - EN rises (second clock edge)
+     - 40 to 80 ns
+   * - Bias and follower settled
+     - under 1 us
+   * - HOLD falls, READY rises (32 edges after EN)
+     - 1.32 to 1.36 us
+   * - RO correct, bus low
+     - WAKE_RANGE
+
+With the bus high through the wake, RO never dips (wake bench, every corner,
+with the synthesised sequencer at transistor level).
+
+Sequencer
+---------
+
+``cusp_wake`` is co-simulated in Icarus through ngspice's d_cosim with the
+receiver's model, a 25 MHz clock and the bus at -2 V and 7 V common mode. The
+logic bench checks five wakes: from power-down, after a PD pulse shorter than
+a clock, with PD and then RST_N asserted during the count, and with the clock
+stopped before EN and during the count. In each it checks the edge on which
+EN, HOLD and READY move, that RO stays high until HOLD falls, and that RO
+follows the bus afterwards. A reset test in Icarus fails on any unknown on EN,
+HOLD or READY after reset by PD or by RST_N, and on any unknown counter bit
+once EN is high. Both read zero failures in RUN_LABEL.
+
+The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/``) at
+40 ns, with the kit's ss library at 1.60 V and -40 C as the slow corner, its
+ff library at 1.95 V and -40 C as the fast corner, and a 5% derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Routing violations
+     - FLOW_VIOLATIONS
+   * - Worst setup slack
+     - FLOW_SETUP ns
+   * - Worst hold slack
+     - FLOW_HOLD ns
+
+Behavioural model
+-----------------
+
+model/cusp_receiver.va is a continuous-time Verilog-A model for OpenVAF, with
+no events. Its states are first-order nodes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Equation
+   * - network
+     - tau_network d(x)/dt + x = k_a (A - VCM) - k_b (B - VCM) + k_feedback VDDA d
+   * - stage 1
+     - tau1 d(y1)/dt + miller1 d(y2)/dt + y1 = limit1 tanh(gain1 (x - offset) / limit1)
+   * - stage 2
+     - tau2 d(y2)/dt + y2 = limit2 tanh(gain2 y1 / limit2)
+   * - comparator
+     - tau_comparator d(c)/dt + c = (VDDA/2) tanh(gain_comparator y2 / (VDDA/2))
+   * - output stage
+     - tau_output d(r)/dt + r = d
+
+Here VCM = vcm_ratio VDDA, and d = tanh(gain_inverters c / (VDDA/2)) is the
+decision that the inverters feed back through the tees, so the hysteresis
+comes from the network's feedback fraction times the output swing. RO is
+VCCD (1 + r)/2, held at VCCD while HOLD is high, EN is low or the bias state
+(time constant tau_bias) has not settled. Each wire loads the bus with r_bus
+to v_bus_open, and VDDA carries i_active once the bias has settled.
+
+The model bench fits these parameters at each corner from simulations of the
+blocks in that corner's netlists. Operating points with the core's outputs
+held by sources give k_a, k_b, vcm_ratio, the bus load, k_feedback and the
+preamplifier's limits. An open-loop AC run at balance gives the gains and the
+network's pole, each pole from its phase lag (an Elmore time constant), and a
+second AC run with stage 2 in its limit gives stage 1's own pole, the rest of
+its balanced pole being stage 2's Miller charge. Stage 2, the comparator and
+the output stage slew, so their poles are fitted to a closed-loop step of the
+core and the output stage, each driven by the transistors' own input waveform.
+The model and the transistors then run the delay bench's drive (+/-1.5 V,
+25 Mb/s) at bus common modes of -2 V and 7 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (ns)
+     - Model (ns)
+     - Worst edge error
+     - Model hysteresis
+MODEL_ROWS
+
+On 2032 bits of PRBS-7 at 25 Mb/s and +/-0.3 V, with the bus at -2 V and 7 V,
+the model's data-dependent jitter is MODEL_DDJ ns peak to peak at tt. The model
+has no difference between its rising and falling paths, so this figure leaves
+out the transistors' pulse-width distortion (at most PWD_MAX ns).
+
+Typical curves
+--------------
+
+Every plot is drawn by tools/datasheet.py from RUN_LABEL, and names it.
+
+.. figure:: plots/threshold_transfer.png
+
+   RO against A - B at tt and 2.5 V common mode (threshold bench, coarse pass),
+   with the settled thresholds. Extracted core.
+
+.. figure:: plots/delay_common_mode.png
+
+   Propagation delay of the slower edge against bus common mode at each
+   corner (delay bench). Extracted core.
+
+.. figure:: plots/hysteresis_temperature.png
+
+   Settled hysteresis at -40, 27 and 105 C, at 3.0, 3.3 and 3.6 V, at the tt,
+   ss and ff corners (drift bench). Extracted core.
+
+.. figure:: plots/wake.png
+
+   Wake from power-down at tt with the bus low (wake bench), with the
+   synthesised sequencer at transistor level. Extracted core.
+
+.. figure:: plots/model_transistors.png
+
+   RO of the model and of the transistors on the same drive at tt, 2 V below
+   ground (model bench). Extracted core against the fitted model.
+
+.. figure:: plots/model_jitter.png
+
+   Histogram of the model's edge delays on the long PRBS at tt (prbs bench).
+   Model.
+
+Layout
+------
+
+.. figure:: plots/core_layout.png
+
+   The drawn core (network, preamplifier and comparator), 33,356 um2, from
+   layout/cusp_core.py. It passes Magic's DRC, the kit's KLayout DRC and LVS,
+   and its extraction adds 818 fF of wiring capacitance.

@@ -49,17 +49,17 @@ The drawn core passes DRC (Magic's full rules and the kit's KLayout deck), LVS a
 
 ## Set-up and use
 
-The tools come with the machine: ngspice, Yosys, Magic, KLayout (its Python module under `$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+The tools come with the machine: ngspice, Yosys, Magic, KLayout (its Python module under `$PYTHON_EXE`), OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 Run the main job, the function bench at the typical corner (PRBS-7 from power-down through the wake, with the synthesised sequencer as transistors and the drawn core as extracted):
 
     make function
 
-It installs gdstk, pytest and NumPy from PyPI, synthesises the sequencer and draws the core first. Pass the tests (the measurement tools and the crossings page writer):
+It installs gdstk, pytest, NumPy and Matplotlib from PyPI, synthesises the sequencer and draws the core first. Pass the tests (the measurement tools, the model's fit, the logic checker, the flow's reader and the page and plot writers):
 
     make test
 
-`make layout` draws the core into build/layout/cusp_core.gds and renders doc/plots/core_layout.png. `make signoff` runs both configurations whole: signoff/cusp_core.toml (the drawn core's DRC, LVS, extraction, its hysteresis row and two planted faults) and signoff/cusp_receiver.toml (every row of the receiver, with the core extracted). `.ci/run` does what CI does: it builds the sequencer netlist and the layout, runs the tests and both configurations, and prints `signoff/pending`. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.rst.
+`make layout` draws the core into build/layout/cusp_core.gds and renders doc/plots/core_layout.png. `make model` compiles the Verilog-A model into build/model, `make logic` compiles the sequencer's Icarus benches into build/logic, and `make flow` takes the sequencer through the stock OpenROAD flow into build/flow. `make signoff` runs both configurations whole: signoff/cusp_core.toml (the drawn core's DRC, LVS, extraction, its hysteresis row and two planted faults) and signoff/cusp_receiver.toml (every row of the receiver with the core extracted, the model's fit and jitter, the sequencer's logic bench and flow, and two planted faults). `.ci/run` does what CI does: it builds the sequencer netlist, the model and the layout, runs the tests and both configurations, and prints `signoff/pending`. `make datasheet RUN=build/signoff/cusp_receiver LABEL="..."` redraws the datasheet's plots and its characteristics table from a run. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.rst.
 
 ## Ports
 
@@ -82,9 +82,10 @@ The sequencer `cusp_wake` (CLK, RST_N, PD, EN, HOLD, READY) counts 32 cycles of 
 |---|---|
 | circuit/ | One SPICE subcircuit a block: network, follower, preamp, comparator, bias, output, the core and the top. The core is drawn; its schematic carries no estimated wire loads. |
 | layout/ | The core's layout script (gdstk, with devices from the kit's Magic generators) and its renderer. |
-| rtl/, flow/ | The wake sequencer and its Yosys script. |
-| bench/ | ngspice testbenches, one a figure group. |
-| tools/ | gm/ID tables, PRBS source, bit-error and drift measurements, the netlist writer, the crossings page writer. |
+| rtl/, flow/ | The wake sequencer, its Yosys script for the transistor-level benches, and its stock OpenROAD flow script with constraints. |
+| model/ | The receiver's continuous-time Verilog-A model, compiled by OpenVAF. |
+| bench/ | ngspice testbenches, one a figure group, the model's fit decks, and the sequencer's co-simulation wrapper and Icarus reset test. |
+| tools/ | gm/ID tables, PRBS source, bit-error, drift and jitter measurements, the model's fit, the logic checker, the flow's figure reader, the netlist writer, the crossings page writer and the datasheet's plot script. |
 | tests/ | pytest tests of the tools, with inputs in tests/cases/, and the planted faults in tests/faults/. |
 | signoff/ | The two configurations, the locked limits and the pending list. bench/crossings.toml adds the crossings' corners outside CI. |
-| doc/ | Design review table, design failure notes, the crossings record and the layout plot. |
+| doc/ | The datasheet with its plots and characteristics table, the design review table, design failure notes and the crossings record. |
