@@ -127,7 +127,7 @@ The table gives the least, typical and largest value of each figure over the
 four sign-off corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and
 capacitors high), ss_hot (3.0 V, 105 C, high) and ff_hot (3.6 V, 105 C, low),
 with VCCD at 1.8, 1.62 and 1.98 V. Typical is the mean of the tt values. Every
-figure comes from RUN_LABEL. In that run the core (network, preamplifier and
+figure comes from the CI run on commit 535c6b3 (`.ci/run` in a fresh clone, 1235 s on 8 cores). In that run the core (network, preamplifier and
 comparator) is simulated from its Magic extraction (capacitance only), and the
 follower, bias and output blocks and the sequencer's kit cells from their
 schematic netlists. The three model rows come from the Verilog-A model, fitted
@@ -170,7 +170,7 @@ Wake timing
    * - HOLD falls, READY rises (32 edges after EN)
      - 1.32 to 1.36 us
    * - RO correct, bus low
-     - WAKE_RANGE
+     - 1.33 us at every corner
 
 With the bus high through the wake, RO never dips (wake bench, every corner,
 with the synthesised sequencer at transistor level).
@@ -186,7 +186,8 @@ stopped before EN and during the count. In each it checks the edge on which
 EN, HOLD and READY move, that RO stays high until HOLD falls, and that RO
 follows the bus afterwards. A reset test in Icarus fails on any unknown on EN,
 HOLD or READY after reset by PD or by RST_N, and on any unknown counter bit
-once EN is high. Both read zero failures in RUN_LABEL.
+once EN is high. Both read zero failures in the CI run on commit 535c6b3, and a copy of the
+sequencer whose hold count ends one edge early fails the logic bench.
 
 The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/``) at
 40 ns, with the kit's ss library at 1.60 V and -40 C as the slow corner, its
@@ -198,11 +199,11 @@ ff library at 1.95 V and -40 C as the fast corner, and a 5% derate.
    * - Figure
      - Value
    * - Routing violations
-     - FLOW_VIOLATIONS
+     - 0
    * - Worst setup slack
-     - FLOW_SETUP ns
+     - 8.91 ns (slow)
    * - Worst hold slack
-     - FLOW_HOLD ns
+     - 0.155 ns (fast)
 
 Behavioural model
 -----------------
@@ -243,7 +244,8 @@ its balanced pole being stage 2's Miller charge. Stage 2, the comparator and
 the output stage slew, so their poles are fitted to a closed-loop step of the
 core and the output stage, each driven by the transistors' own input waveform.
 The model and the transistors then run the delay bench's drive (+/-1.5 V,
-25 Mb/s) at bus common modes of -2 V and 7 V.
+25 Mb/s) at bus common modes of -2 V and 7 V. The table gives the slower edge
+of both runs and the largest error of any edge.
 
 .. list-table::
    :header-rows: 1
@@ -253,17 +255,37 @@ The model and the transistors then run the delay bench's drive (+/-1.5 V,
      - Model (ns)
      - Worst edge error
      - Model hysteresis
-MODEL_ROWS
+   * - tt
+     - 9.50
+     - 9.53
+     - 2.67 %
+     - 47.3 mV
+   * - ss_cold
+     - 11.14
+     - 11.28
+     - 3.42 %
+     - 45.8 mV
+   * - ss_hot
+     - 12.40
+     - 12.21
+     - 1.53 %
+     - 45.6 mV
+   * - ff_hot
+     - 8.31
+     - 8.33
+     - 2.80 %
+     - 46.8 mV
 
 On 2032 bits of PRBS-7 at 25 Mb/s and +/-0.3 V, with the bus at -2 V and 7 V,
-the model's data-dependent jitter is MODEL_DDJ ns peak to peak at tt. The model
+the model's data-dependent jitter is 0.008 ns peak to peak at tt. The model
 has no difference between its rising and falling paths, so this figure leaves
-out the transistors' pulse-width distortion (at most PWD_MAX ns).
+out the transistors' pulse-width distortion (at most 0.235 ns).
 
 Typical curves
 --------------
 
-Every plot is drawn by tools/datasheet.py from RUN_LABEL, and names it.
+Every plot is drawn by tools/datasheet.py (``make datasheet``) from the CI run
+on commit 535c6b3, and names it.
 
 .. figure:: plots/threshold_transfer.png
 
@@ -287,8 +309,8 @@ Every plot is drawn by tools/datasheet.py from RUN_LABEL, and names it.
 
 .. figure:: plots/model_transistors.png
 
-   RO of the model and of the transistors on the same drive at tt, 2 V below
-   ground (model bench). Extracted core against the fitted model.
+   RO of the model and of the transistors on the same drive at tt, with the
+   bus at -2 V common mode (model bench). Extracted core against the fitted model.
 
 .. figure:: plots/model_jitter.png
 

@@ -16,7 +16,7 @@ A res_high_po network divides each bus wire by about 13 toward a common node (VC
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 8d24732, which ran `signoff run` on both configurations at the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, res and cap high), ss_hot (3.0 V, 105 C, res and cap high) and ff_hot (3.6 V, 105 C, res and cap low), with VCCD at 1.8, 1.62 and 1.98 V. The whole of `.ci/run` took 1212 s of wall time on 8 cores. A second `.ci/run` in a fresh clone of commit 39ae6e2, whose changes since 8d24732 are comments and documents, gave the same table in 1288 s. The core (network, preamp and comparator) is simulated from its Magic extraction (capacitance only) in every bench; the follower, bias and output blocks and the sequencer's kit cells are schematic netlists, which is why signoff words the receiver's rows "met on the schematic". The window bench takes the window's edges from a second, schematic comparator beside the receiver. cusp_core ends SIGNOFF PASS and cusp_receiver SIGNOFF OPEN, every open item being on `signoff/pending`.
+The figures below come from `.ci/run` in a fresh clone of commit 535c6b3, which ran `signoff run` on both configurations at the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, res and cap high), ss_hot (3.0 V, 105 C, res and cap high) and ff_hot (3.6 V, 105 C, res and cap low), with VCCD at 1.8, 1.62 and 1.98 V. The whole of `.ci/run`, with the model's fits, the sequencer's logic bench and its OpenROAD flow, took 1235 s of wall time on 8 cores. The core (network, preamp and comparator) is simulated from its Magic extraction (capacitance only) in every bench; the follower, bias and output blocks and the sequencer's kit cells are schematic netlists, which is why signoff words the receiver's rows "met on the schematic". The model rows come from the Verilog-A model, fitted at each corner in the same run. Both configurations end SIGNOFF PASS, and signoff/pending is empty. The datasheet (doc/datasheet.rst) gives the least, typical and largest value of each figure.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -43,9 +43,16 @@ The figures below come from `.ci/run` in a fresh clone of commit 8d24732, which 
 | VCM shift with the bus at -2 V and 7 V (project row) | at most 100 mV | 64.5 mV | ff_hot | met |
 | RO dips in a wake with the bus high (project row) | 0 | 0 | every corner | met |
 | RO low glitches with VDDA late, VCCD late, or VDDA absent (project row) | 0 | 0 | every corner | met |
-| Model delay error, model jitter, sequencer bench, reset test, flow | | not built | | pending |
+| Model delay error against transistors, either edge | at most 15 % | 3.42 % | ss_cold | met |
+| Model hysteresis (project row) | 25 to 100 mV | 45.6 mV (largest 47.3 mV) | ss_hot | met |
+| Model data-dependent jitter, 2032 bits PRBS-7, +/-0.3 V (stretch) | none | 0.008 ns | tt | printed |
+| Sequencer logic bench failures | 0 | 0 | five wakes | met |
+| Unknown outputs after reset, Icarus | 0 | 0 | reset by PD and by RST_N | met |
+| Sequencer routing violations, stock OpenROAD flow | 0 | 0 | sky130hd | met |
+| Sequencer setup slack, 5% derate | at least 0 ns | 8.91 ns | slow (ss, 1.60 V, -40 C) | met |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.155 ns | fast (ff, 1.95 V, -40 C) | met |
 
-The drawn core passes DRC (Magic's full rules and the kit's KLayout deck), LVS and extraction, with an area of 33,356 um2 and 818 fF of extracted wiring capacitance, and both of its planted faults are caught: a tee leg drawn in series (a run of the patched copy at tt read 334 mV of hysteresis) and a tee leg unit left off VCM (LVS). Thresholds are read settled: each bench finds both thresholds in a coarse pass and then crosses each one at 2 mV/us, and crossing four times slower moved the hysteresis by at most 0.3% (threshold bench at the four corners, extracted core, commit 8d24732). The crossings of the specification's ranges (doc/crossings.rst, `make crossings` on commit ec9d38c, core extracted) meet every row at every crossing.
+The drawn core passes DRC (Magic's full rules and the kit's KLayout deck), LVS and extraction, with an area of 33,356 um2 and 818 fF of extracted wiring capacitance, and both of its planted faults are caught: a tee leg drawn in series (a run of the patched copy at tt read 334 mV of hysteresis) and a tee leg unit left off VCM (LVS). Thresholds are read settled: each bench finds both thresholds in a coarse pass and then crosses each one at 2 mV/us, and crossing four times slower moved the hysteresis by at most 0.3% (threshold bench at the four corners, extracted core, commit 8d24732). The receiver's configuration plants two more faults, and both are caught: each tee's shunt leg drawn from one unit instead of three, in the schematic and the layout alike, which the fitted model carries into its hysteresis (133 mV at tt in a run of the patched copy), and the sequencer's hold count ending one edge early, which the logic bench catches. The crossings of the specification's ranges (doc/crossings.rst, `make crossings` on commit ec9d38c, core extracted) meet every row at every crossing.
 
 ## Set-up and use
 
