@@ -172,8 +172,10 @@ Wake timing
    * - RO correct, bus low
      - 1.33 us at every corner
 
-With the bus high through the wake, RO never dips (wake bench, every corner,
-with the synthesised sequencer at transistor level).
+These times come from the wake bench in the CI run on commit 535c6b3, at the
+four corners, with the extracted core and the synthesised sequencer at
+transistor level. With the bus high through the wake, RO never dips (same
+run, every corner).
 
 Sequencer
 ---------
@@ -191,7 +193,9 @@ sequencer whose hold count ends one edge early fails the logic bench.
 
 The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/``) at
 40 ns, with the kit's ss library at 1.60 V and -40 C as the slow corner, its
-ff library at 1.95 V and -40 C as the fast corner, and a 5% derate.
+ff library at 1.95 V and -40 C as the fast corner, and a 5% derate. The
+figures below come from the flow bench in the CI run on commit 535c6b3, on the
+routed block.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +249,9 @@ the output stage slew, so their poles are fitted to a closed-loop step of the
 core and the output stage, each driven by the transistors' own input waveform.
 The model and the transistors then run the delay bench's drive (+/-1.5 V,
 25 Mb/s) at bus common modes of -2 V and 7 V. The table gives the slower edge
-of both runs and the largest error of any edge.
+of both runs and the largest error of any edge. Its figures come from the
+model bench in the CI run on commit 535c6b3: the transistor column from the
+extracted core, the model columns from the model fitted in that run.
 
 .. list-table::
    :header-rows: 1
