@@ -4,6 +4,7 @@ OPENVAF ?= openvaf
 SIGNOFF ?= signoff
 CONFIG = signoff/cusp_receiver.toml
 CORE_CONFIG = signoff/cusp_core.toml
+MACRO_CONFIG = signoff/cusp_macro.toml
 JOBS ?= $(shell nproc)
 
 .PHONY: all deps wake model logic layout tables test function signoff crossings pending ci clean datasheet
@@ -48,10 +49,11 @@ test: deps
 function: deps wake layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt -j 2
 
-# both configurations run even when the first fails
+# every configuration runs even when one fails
 signoff: wake model layout
 	status=0; \
 	$(SIGNOFF) run $(CORE_CONFIG) -j $(JOBS) || status=$$?; \
+	$(SIGNOFF) run $(MACRO_CONFIG) -j $(JOBS) || status=$$?; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=$$?; \
 	exit $$status
 
@@ -70,13 +72,27 @@ ci: test signoff pending
 clean:
 	rm -rf build/rtl build/model build/logic build/flow build/tables build/layout build/signoff build/crossings
 
-layout: build/layout/cusp_core.gds doc/plots/core_layout.png
+CELLS = cusp_core cusp_follower cusp_bias cusp_output
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/cusp_core.gds: layout/cusp_core.py
-	$(PYTHON) layout/cusp_core.py -o $@
+layout: build/layout/cusp_receiver.gds build/layout/cusp_receiver.lef doc/plots/macro_layout.png
 
-doc/plots/core_layout.png: build/layout/cusp_core.gds layout/render.py
-	"$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module}" layout/render.py $< $@
+build/layout/%.gds: layout/%.py layout/kit.py
+	$(PYTHON) $< -o $@
+
+# the core also writes a point on each net, where the macro labels the nets that benches probe
+build/layout/cusp_core.gds build/layout/cusp_core.nets.json &: layout/cusp_core.py layout/kit.py
+	$(PYTHON) layout/cusp_core.py -o build/layout/cusp_core.gds --nets build/layout/cusp_core.nets.json
+
+build/layout/cusp_receiver.gds: layout/cusp_receiver.py layout/kit.py $(CELLS:%=build/layout/%.gds) build/layout/cusp_core.nets.json
+	$(PYTHON) layout/cusp_receiver.py --cells build/layout -o $@
+
+build/layout/cusp_receiver.lef: build/layout/cusp_receiver.gds layout/lef.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lef.tcl > lef.log 2>&1 < /dev/null
+	test -s $@
+
+doc/plots/macro_layout.png: build/layout/cusp_receiver.gds layout/render.py
+	"$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module}" layout/render.py $< $@ --cell cusp_receiver
 
 CROSSINGS = ss_cold_res_low ff_hot_3v0 sf_cold sf_hot fs_cold fs_hot fs_hot_3v6
 CROSSING_JOBS ?= 2

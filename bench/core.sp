@@ -1,13 +1,7 @@
 cusp core settled hysteresis at A-B, read on OUT
 .param vdd=3.3 vccd=1.8 vcm=2.5
 .include common.inc
-.include ../circuit/cusp_network.spice
-.include ../circuit/cusp_preamp.spice
-.include ../circuit/cusp_comparator.spice
-.include ../circuit/cusp_core.spice
-.include ../circuit/cusp_follower.spice
-.include ../circuit/cusp_bias.spice
-.include ../circuit/cusp_output.spice
+.include receiver.inc
 .include sweep.inc
 
 * the core with its neighbours as in the receiver: vcm from the follower,

@@ -2,9 +2,7 @@ cusp follower: vcm shift with the bus at -2 V and +7 V
 
 .param vdd=3.3 vccd=1.8 vbus=-2
 .include common.inc
-.include ../circuit/cusp_bias.spice
-.include ../circuit/cusp_follower.spice
-.include ../circuit/cusp_network.spice
+.include receiver.inc
 
 * supplies and reference
 Vdda vdda 0 {vdd}
@@ -18,30 +16,31 @@ Ra srca pina 50
 Vbusb srcb 0 {vbus}
 Rb srcb pinb 50
 
-* the network, with the comparator's outputs in one decided state
-Vout out 0 0
-Voutb outb 0 {vdd}
-Xnetwork pina pinb inpa inpb vcm out outb pdh vdda 0 cusp_network
-
 * enable released at 1 us
 Ven srcen 0 pulse(0 {vccd} 1u 2n 2n 10u 20u)
 Ren srcen en 50
 
-Xbias ibias en vcm enh pdh nbias vdda vccd 0 cusp_bias
-Xfol vcm enh pdh nbias vdda 0 cusp_follower
+Vhold hold 0 0
+Xdut pina pinb ro en hold ibias vdda vccd 0 cusp_receiver
+Xload ro vccd 0 bench_load
 
-.nodeset v(xbias.pdl)={vdd} v(xbias.enl)=0
+* inner nets of the drawn macro, by their flattened names
+Bvcm vcm 0 v=v(xdut.vcm)
+Bgn gn 0 v=v(xdut.xfollower_gn)
+Bgp gp 0 v=v(xdut.xfollower_gp)
+
+.nodeset v(xdut.xbias_pdl)={vdd} v(xdut.xbias_enl)=0
 
 .control
-save v(vcm) v(vdda) v(xfol.gn) v(xfol.gp)
+save v(vcm) v(vdda) v(gn) v(gp)
 tran 1n 3.5u
 meas tran vcm_avg avg v(vcm) from=3u to=3.5u
 meas tran vdd_avg avg v(vdda) from=3u to=3.5u
-meas tran gn_avg avg v(xfol.gn) from=3u to=3.5u
-meas tran gp_avg avg v(xfol.gp) from=3u to=3.5u
+meas tran gn_avg avg v(gn) from=3u to=3.5u
+meas tran gp_avg avg v(gp) from=3u to=3.5u
 let vcm_err = abs(v(vcm) - vcm_avg)
-let gn_err = abs(v(xfol.gn) - gn_avg)
-let gp_err = abs(v(xfol.gp) - gp_avg)
+let gn_err = abs(v(gn) - gn_avg)
+let gp_err = abs(v(gp) - gp_avg)
 meas tran vcm_settle when vcm_err=0.01 cross=last
 meas tran gn_settle when gn_err=0.01 cross=last
 meas tran gp_settle when gp_err=0.01 cross=last

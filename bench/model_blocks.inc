@@ -1,5 +1,6 @@
-* open-loop block fits: the core with its outputs held by sources, so the
-* preamp and comparator sit at their balanced operating point
+* open-loop block fits: the receiver with the comparator's outputs held by
+* sources on their inner nets, so the preamp and comparator sit at their
+* balanced operating point
 .param vbus=2.5
 
 Vdda vdda 0 {vdd}
@@ -16,11 +17,14 @@ Ra a_src a 50
 Rb b_src b 50
 Bbus_current bus_current 0 v=(v(a_src)-v(a))/50
 
-Xcore a b out outb vcm enh pdh vdda 0 cusp_core
-Xfollower vcm enh pdh nbias vdda 0 cusp_follower
-Xbias ibias en vcm enh pdh nbias vdda vccd 0 cusp_bias
-Vout out 0 {vdd/2}
-Voutb outb 0 {vdd/2}
+Vhold hold 0 0
+Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
+Xload ro vccd 0 bench_load
+Bvcm vcm 0 v=v(xdut.vcm)
+
+* the ideal sources overrule the gain inverters' drive
+Vout xdut.out 0 {vdd/2}
+Voutb xdut.outb 0 {vdd/2}
 
 .control
 op

@@ -1,4 +1,4 @@
-* closed-loop step through the core and the output stage, bus from ideal
+* closed-loop step through the receiver, bus from ideal
 * sources through 50 ohm, for the stages that switch
 .param vbus=2.5
 
@@ -15,14 +15,11 @@ Bb b_src 0 v={vbus}-0.75*v(data)
 Ra a_src a 50
 Rb b_src b 50
 
-Xcore a b out outb vcm enh pdh vdda 0 cusp_core
-Xfollower vcm enh pdh nbias vdda 0 cusp_follower
-Xbias ibias en vcm enh pdh nbias vdda vccd 0 cusp_bias
-Xoutput out outb hold enh ro vccd 0 cusp_output
+Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 
 .control
-tran 0.02n 90n
+tran 5p 90n
 let supply = -i(vdda)
 wrdata fit_step.txt stage1 stage2 comparator v(ro) supply
 .endc

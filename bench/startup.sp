@@ -26,7 +26,7 @@ Xload ro vccd 0 bench_load
 
 .option method=gear
 .tran 1n 2u
-.save v(vdda) v(xdut.xcore.xcomparator_sp)
+.save v(vdda) v(xdut.xcore_xcomparator_sp)
 
 * the release time is trelease, and dips below 95% after it count
 .control
@@ -34,8 +34,8 @@ run
 
 * the comparator's current is read as the drop on its pmos tail switch, which
 * sits in its linear region; the gain inverters share the supply. the probe
-* uses the drawn core's flattened net name, so the bench needs the extraction
-let pair = v(vdda) - v(xdut.xcore.xcomparator_sp)
+* uses the drawn macro's flattened net name, so the bench needs the extraction
+let pair = v(vdda) - v(xdut.xcore_xcomparator_sp)
 meas tran drop avg pair from=1.6u to=2u
 let target = 0.95 * drop
 meas tran tstart when pair=$&target cross=last

@@ -2,5 +2,5 @@
 Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 Bdecide decide 0 v=v(ro)/v(vccd)
-Bnet dnet 0 v=v(xdut.xcore.inp)-v(xdut.xcore.inn)
+Bnet dnet 0 v=v(xdut.xcore_inp)-v(xdut.xcore_inn)
 .save v(ab) v(decide) v(dnet)

@@ -19,9 +19,10 @@ Ra a_src a 50
 Rb b_src b 50
 Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
-Bcm preamp_cm 0 v=(v(xdut.xcore.outp)+v(xdut.xcore.outn))/2
+Bcm preamp_cm 0 v=(v(xdut.xcore_outp)+v(xdut.xcore_outn))/2
 
-* a second comparator on its own supply, both inputs swept together from 0 to vdda
+* a second comparator on its own supply, both inputs swept together from 0 to vdda;
+* it is the schematic's, which the capacitance-only extraction matches at dc
 Vwin vdda vdda_win 0
 Venw enw 0 {vdd}
 Vpdw pdw 0 0

@@ -23,15 +23,12 @@ XMBP1 ENH pdl VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=
 XMBN1 ENH pdl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 ; drives every power-down switch
 XMBP2 PDH ENH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 ; drives every power-down switch
 XMBN2 PDH ENH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 ; drives every power-down switch
-Cwire_enh ENH VSS 40f
-Cwire_pdh PDH VSS 40f
 
 * reference
 * mirrors take nfet_g5v0d10v5 l=1 and w=5 for every 10 uA from NBIAS
 XMSW IBIAS ENH NBIAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 ; under 50 mV drop at 10 uA
 XMREF NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 ; moderate inversion at 10 uA
 XMREFPD NBIAS PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 ; holds the mirror gates only
-Cwire_nbias NBIAS VSS 30f
 
 * vcm pre-charge
 XMPRE VCM PDH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 ; under 0.1 V with 240 uA from a +7 V bus

@@ -6,7 +6,6 @@ XR1 top r1 VSS sky130_fd_pr__res_high_po w=0.69 l=62.5 ; 30k unit, the string ch
 XR2 r1 mid VSS sky130_fd_pr__res_high_po w=0.69 l=62.5 ; 30k unit, the string charges XCP at wake
 XR3 mid r3 VSS sky130_fd_pr__res_high_po w=0.69 l=62.5 ; 30k unit, the string charges XCP at wake
 XR4 r3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=62.5 ; 30k unit, the string charges XCP at wake
-Cwire_mid mid VSS 10f
 
 * replica currents
 XMN1 pg NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=3 as=3 pd=11.2 ps=11.2 ; 10 uA from NBIAS
@@ -23,7 +22,6 @@ XMPR gp gp mid mid sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=14.4 as=14.4 pd=49
 * with no load and crosses it partway up the sink range.
 XMNO VDDA gn VCM VCM sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 ad=19.2 as=19.2 pd=65.2 ps=65.2 ; sources 30 uA with little shift
 XMPO VSS gp VCM VCM sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 ad=144 as=144 pd=481.2 ps=481.2 ; wide, so VCM moves under 70 mV over the sink range
-Cwire_vcm VCM VSS 50f
 
 * gate capacitors
 XCN gn VSS sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 ; 0.3 pF, over ten times XMNO cgg

@@ -43,5 +43,4 @@ XMP8 RO hold_b VCCD VCCD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 
 XMN7 RO ro_b nand_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, matches xmp7
 XMN8 nand_mid hold_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, matches xmp7
 
-Cwire_ro RO VSS 5f $ run to the pin buffer
 .ends

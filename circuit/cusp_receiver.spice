@@ -3,5 +3,4 @@ Xcore A B OUT OUTB VCM ENH PDH VDDA VSS cusp_core
 Xfollower VCM ENH PDH NBIAS VDDA VSS cusp_follower
 Xbias IBIAS EN VCM ENH PDH NBIAS VDDA VCCD VSS cusp_bias
 Xoutput OUT OUTB HOLD ENH RO VCCD VSS cusp_output
-Cwire_vcm VCM VSS 30f
 .ends

@@ -127,11 +127,12 @@ The table gives the least, typical and largest value of each figure over the
 four sign-off corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and
 capacitors high), ss_hot (3.0 V, 105 C, high) and ff_hot (3.6 V, 105 C, low),
 with VCCD at 1.8, 1.62 and 1.98 V. Typical is the mean of the tt values. Every
-figure comes from the CI run on commit 535c6b3 (`.ci/run` in a fresh clone, 1235 s on 8 cores). In that run the core (network, preamplifier and
-comparator) is simulated from its Magic extraction (capacitance only), and the
-follower, bias and output blocks and the sequencer's kit cells from their
-schematic netlists. The three model rows come from the Verilog-A model, fitted
-at each corner in the same run.
+figure comes from the CI run on commit 43db878 (`.ci/run` in a fresh clone,
+1743 s on 8 cores). In that run the whole macro (core, follower, bias and
+output stage with the wiring between them) is simulated from its Magic
+extraction (capacitance only). The sequencer's kit cells and the RO load
+buffer are the kit's SPICE netlists. The three model rows come from the
+Verilog-A model, fitted at each corner in the same run.
 
 .. include:: characteristics.rst
 
@@ -151,8 +152,9 @@ Crossings
 Each block's shortest bench was also run at seven crossings of the
 specification's ranges, outside CI: ss cold with low resistors, ff hot at
 3.0 V, sf and fs at both ends of the temperature range, and fs hot at 3.6 V.
-That run (``make crossings`` on commit ec9d38c, core extracted) met 91 of 91
-rows. Its largest power-down current, 0.37 uA, is at fs, 3.6 V and 105 C. The
+That run (``make crossings`` on commit ec9d38c) met 91 of 91 rows. It
+predates the drawn macro: the core was extracted and the follower, bias and
+output blocks were schematics with estimated wire loads. Its largest power-down current, 0.37 uA, is at fs, 3.6 V and 105 C. The
 record is in the crossings page of this folder.
 
 Wake timing
@@ -172,8 +174,8 @@ Wake timing
    * - RO correct, bus low
      - 1.33 us at every corner
 
-These times come from the wake bench in the CI run on commit 535c6b3, at the
-four corners, with the extracted core and the synthesised sequencer at
+These times come from the wake bench in the CI run on commit 43db878, at the
+four corners, with the whole macro extracted and the synthesised sequencer at
 transistor level. With the bus high through the wake, RO never dips (same
 run, every corner).
 
@@ -188,13 +190,13 @@ stopped before EN and during the count. In each it checks the edge on which
 EN, HOLD and READY move, that RO stays high until HOLD falls, and that RO
 follows the bus afterwards. A reset test in Icarus fails on any unknown on EN,
 HOLD or READY after reset by PD or by RST_N, and on any unknown counter bit
-once EN is high. Both read zero failures in the CI run on commit 535c6b3, and a copy of the
+once EN is high. Both read zero failures in the CI run on commit 43db878, and a copy of the
 sequencer whose hold count ends one edge early fails the logic bench.
 
 The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/``) at
 40 ns, with the kit's ss library at 1.60 V and -40 C as the slow corner, its
 ff library at 1.95 V and -40 C as the fast corner, and a 5% derate. The
-figures below come from the flow bench in the CI run on commit 535c6b3, on the
+figures below come from the flow bench in the CI run on commit 43db878, on the
 routed block.
 
 .. list-table::
@@ -230,28 +232,33 @@ no events. Its states are first-order nodes:
      - tau_comparator d(c)/dt + c = (VDDA/2) tanh(gain_comparator y2 / (VDDA/2))
    * - output stage
      - tau_output d(r)/dt + r = d
+   * - RO
+     - VCCD (1 + tanh(gain_output r)) / 2
 
 Here VCM = vcm_ratio VDDA, and d = tanh(gain_inverters c / (VDDA/2)) is the
 decision that the inverters feed back through the tees, so the hysteresis
-comes from the network's feedback fraction times the output swing. RO is
-VCCD (1 + r)/2, held at VCCD while HOLD is high, EN is low or the bias state
-(time constant tau_bias) has not settled. Each wire loads the bus with r_bus
+comes from the network's feedback fraction times the output swing. The
+output pole sets RO's delay and the steep stage behind it sets RO's edge. RO
+is held at VCCD while HOLD is high, EN is low or the bias state (time
+constant tau_bias) has not settled. Each wire loads the bus with r_bus
 to v_bus_open, and VDDA carries i_active once the bias has settled.
 
 The model bench fits these parameters at each corner from simulations of the
-blocks in that corner's netlists. Operating points with the core's outputs
-held by sources give k_a, k_b, vcm_ratio, the bus load, k_feedback and the
+extracted macro at that corner. Operating points with the comparator's outputs
+held by sources on the macro's inner nets give k_a, k_b, vcm_ratio, the bus load, k_feedback and the
 preamplifier's limits. An open-loop AC run at balance gives the gains and the
 network's pole, each pole from its phase lag (an Elmore time constant), and a
 second AC run with stage 2 in its limit gives stage 1's own pole, the rest of
 its balanced pole being stage 2's Miller charge. Stage 2, the comparator and
 the output stage slew, so their poles are fitted to a closed-loop step of the
-core and the output stage, each driven by the transistors' own input waveform.
-The model and the transistors then run the delay bench's drive (+/-1.5 V,
-25 Mb/s) at bus common modes of -2 V and 7 V. The table gives the slower edge
-of both runs and the largest error of any edge. Its figures come from the
-model bench in the CI run on commit 535c6b3: the transistor column from the
-extracted core, the model columns from the model fitted in that run.
+macro, each driven by the transistors' own input waveform, and the output
+stage's steepness is fitted to RO's 10-90% edge on the same step. The model
+and the transistors then run the delay bench's drive (+/-1.5 V, 25 Mb/s) at
+bus common modes of -2 V and 7 V. The table gives the slower edge of both
+runs, the largest error of any edge, and RO's mean 10-90% edge on the fit's
+step. Its figures come from the model bench in the CI run on commit 43db878:
+the transistor columns from the extracted macro, the model columns from the
+model fitted in that run.
 
 .. list-table::
    :header-rows: 1
@@ -260,74 +267,153 @@ extracted core, the model columns from the model fitted in that run.
      - Transistors (ns)
      - Model (ns)
      - Worst edge error
+     - RO edge, transistors and model (ns)
      - Model hysteresis
    * - tt
-     - 9.50
-     - 9.53
-     - 2.67 %
+     - 9.68
+     - 9.63
+     - 2.66 %
+     - 0.051, 0.051
      - 47.3 mV
    * - ss_cold
-     - 11.14
-     - 11.28
-     - 3.42 %
-     - 45.8 mV
+     - 11.33
+     - 11.43
+     - 3.35 %
+     - 0.070, 0.070
+     - 45.9 mV
    * - ss_hot
+     - 12.63
      - 12.40
-     - 12.21
-     - 1.53 %
-     - 45.6 mV
+     - 1.82 %
+     - 0.071, 0.071
+     - 45.5 mV
    * - ff_hot
-     - 8.31
-     - 8.33
-     - 2.80 %
+     - 8.43
+     - 8.42
+     - 2.78 %
+     - 0.048, 0.048
      - 46.8 mV
 
 On 2032 bits of PRBS-7 at 25 Mb/s and +/-0.3 V, with the bus at -2 V and 7 V,
-the model's data-dependent jitter is 0.008 ns peak to peak at tt. The model
+the model's data-dependent jitter is 0.0023 ns peak to peak at tt. The model
 has no difference between its rising and falling paths, so this figure leaves
-out the transistors' pulse-width distortion (at most 0.235 ns).
+out the transistors' pulse-width distortion (at most 0.340 ns).
 
 Typical curves
 --------------
 
 Every plot is drawn by tools/datasheet.py (``make datasheet``) from the CI run
-on commit 535c6b3, and names it.
+on commit 43db878, and names it.
 
 .. figure:: plots/threshold_transfer.png
 
    RO against A - B at tt and 2.5 V common mode (threshold bench, coarse pass),
-   with the settled thresholds. Extracted core.
+   with the settled thresholds. Extracted macro.
 
 .. figure:: plots/delay_common_mode.png
 
    Propagation delay of the slower edge against bus common mode at each
-   corner (delay bench). Extracted core.
+   corner (delay bench). Extracted macro.
 
 .. figure:: plots/hysteresis_temperature.png
 
    Settled hysteresis at -40, 27 and 105 C, at 3.0, 3.3 and 3.6 V, at the tt,
-   ss and ff corners (drift bench). Extracted core.
+   ss and ff corners (drift bench). Extracted macro.
 
 .. figure:: plots/wake.png
 
    Wake from power-down at tt with the bus low (wake bench), with the
-   synthesised sequencer at transistor level. Extracted core.
+   synthesised sequencer at transistor level. Extracted macro.
 
 .. figure:: plots/model_transistors.png
 
    RO of the model and of the transistors on the same drive at tt, with the
-   bus at -2 V common mode (model bench). Extracted core against the fitted model.
+   bus at -2 V common mode (model bench). Extracted macro against the fitted model.
 
 .. figure:: plots/model_jitter.png
 
    Histogram of the model's edge delays on the long PRBS at tt (prbs bench).
    Model.
 
+Device voltages
+---------------
+
+With A and B at +7 V and -2 V, either way round, the overstress bench reads
+every MOSFET's terminal voltages at the operating point in four states:
+running, powered down, and VDDA absent (held to VSS by 1 Mohm) with VCCD
+present and EN high or low. No device is past its rating (thick oxide 5.5 V
+from gate to source, drain or bulk and 10.5 V from drain to source, thin oxide
+1.98 V) at any corner. The largest thick-oxide stress is 3.77 V at ff_hot, and
+the thin-oxide devices see no more than VCCD (CI run on commit 43db878, 173
+devices of the extracted macro).
+
 Layout
 ------
 
-.. figure:: plots/core_layout.png
+The macro ``cusp_receiver`` is 240 by 204 um (48,960 um2) with its origin at
+the lower-left corner. Every signal pin is at the boundary, and the supplies
+are met4 straps across the whole height for the chip's grid to drop vias on.
+build/layout/cusp_receiver.lef is its abstract, written by Magic.
 
-   The drawn core (network, preamplifier and comparator), 33,356 um2, from
-   layout/cusp_core.py. It passes Magic's DRC, the kit's KLayout DRC and LVS,
-   and its extraction adds 818 fF of wiring capacitance.
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - x (um)
+   * - A
+     - bottom
+     - met2
+     - 5.755 to 6.155
+   * - B
+     - bottom
+     - met2
+     - 9.085 to 9.485
+   * - RO
+     - top
+     - met3
+     - 95.935 to 96.835
+   * - HOLD
+     - top
+     - met3
+     - 101.765 to 102.665
+   * - EN
+     - top
+     - met3
+     - 206.47 to 207.47
+   * - IBIAS
+     - top
+     - met3
+     - 222.905 to 223.905
+   * - VSS
+     - strap, full height
+     - met4
+     - 101.2 to 104.2 and 204.5 to 207.5
+   * - VDDA
+     - strap, full height
+     - met4
+     - 127.0 to 130.0 and 208.0 to 211.0
+   * - VCCD
+     - strap, full height
+     - met4
+     - 106.705 to 109.705 and 211.5 to 214.5
+
+The core sits at the bottom left with the bus pins under its input network,
+the VCM follower beside the core's VCM end at the bottom right, the output
+stage above the middle of the core and the bias block at the top right. Each
+cell is drawn by its own script in layout/ with devices from the kit's Magic
+generators, and layout/cusp_receiver.py places them and writes every wire
+between them by net. The whole macro passes Magic's DRC, the kit's KLayout
+DRC and LVS, and its extraction holds 1,608 fF of wiring capacitance (CI run
+on commit 43db878). The wiring between the cells stays inside its budgets:
+VCM reaches the core over 1.2 ohm of met3 (sheet resistance times squares,
+from the layout script), OUT and OUTB gain 11.4 and 11.5 fF over the core
+alone, and the delay on the whole extraction is 12.63 ns at ss_hot against
+12.4 ns with only the core extracted.
+
+.. figure:: plots/macro_layout.png
+
+   The macro, 240 by 204 um, from layout/cusp_receiver.py: the core at the
+   bottom left, the VCM follower at the bottom right, the output stage above
+   the core and the bias block at the top right, with the met4 supply straps.

@@ -6,6 +6,9 @@ specification and the plan. Each fault below was shown with a failing case,
 and the plan was changed before any circuit was drawn. The first cut of the
 circuit was then reviewed in the same way, by reading its netlists and
 running its benches with changed sweep times and extra probes (R1 to R4).
+The built specification was reviewed once more, by reading the netlists,
+the layout script, the model and the datasheet and by running benches under
+conditions that no row names (R5 to R10).
 The last column names the run that covers the case. A project row is a ``[[spec]]`` row of
 ``signoff/cusp_receiver.toml`` outside the locked limits.
 
@@ -136,3 +139,50 @@ The last column names the run that covers the case. A project row is a ``[[spec]
        level shifter's latch was left undriven in power-down (see the design
        failure notes). A preset on the latch brought it to 0.37 uA.
      - The crossings run (``make crossings``, fs_hot_3v6).
+   * - R5
+     - With ``PDK_ROOT`` unset, the gm/ID table script fell back to this
+       machine's kit folder without a word.
+     - minor
+     - The script fails with a message when ``PDK_ROOT`` is unset or holds
+       no sky130A.
+     - The table script's tests (a missing kit and the kit nokit).
+   * - R6
+     - The core bench repeated the seven circuit includes that the
+       receiver's include file holds, so a new block had to be added twice.
+     - minor
+     - The core bench includes the receiver's include file.
+     - The core's configuration (core bench).
+   * - R7
+     - Delay at small drive: 15.6 ns at ss_hot with a +/-0.3 V bus, against
+       12.4 ns at +/-1.5 V, because the network's pole (about 5 ns) dominates
+       once the overdrive is small. No row binds it.
+     - moderate
+     - None needed against the specification. The datasheet is to give the
+       delay against differential amplitude.
+     - Listed in ``signoff/pending`` until the datasheet carries that curve.
+   * - R8
+     - The model's RO edge took about 3 ns from 10% to 90%, where the
+       transistors switch in 0.05 to 0.07 ns, although the 50% delay fitted.
+     - minor
+     - A steep output stage behind the output pole, its gain fitted to the
+       transistors' 10-90% edge on the fit's step. The model bench prints
+       both edges beside the delay error.
+     - The model bench (model_edge_ns and transistor_edge_ns at every
+       corner, printed; equal to 0.001 ns in the CI run on commit 43db878).
+   * - R9
+     - VDDA sagging through the comparator's working range after READY can
+       pull RO low, and nothing in the macro notices.
+     - moderate
+     - Not mended. The system must hold PD until VDDA is in range, as the
+       port table says. A VDDA monitor that drops ENH and forces RO high
+       below about 2.7 V is the planned fix.
+     - Listed in ``signoff/pending``.
+   * - R10
+     - The core's layout script assigns met2 channel tracks and met3 risers
+       by itself, about 150 lines that would serve any netlist.
+     - minor
+     - It stays in the signed-off core. The other cells and the macro write
+       every wire out by net, and the core's wiring is to be written out by
+       net when the core is redrawn.
+     - Read in the layout scripts; listed in ``signoff/pending`` until the
+       core is redrawn.

@@ -247,3 +247,76 @@ Bit counts moved with rounding
 The logic checker's first placement of bit middles dropped a bit wherever a
 bound came out as an exact equality, so the same bus gave 44 or 49 bits. The
 checker now rounds the number of bits between two bus crossings.
+
+Bias capacitor too close to the supply rail
+-------------------------------------------
+
+The first drawing of cusp_bias placed XCLS's bottom plate 0.3 um under the
+VDDA rail and 1.0 um from the IBIAS riser, and both DRC decks failed it
+(capm.2b_a in KLayout, capm.11 in Magic): other met3 must keep 1.2 um from a
+MIM bottom plate. The capacitor now sits 1.2 um below the rail, with a met4 tab
+from its top plate to the rail, and the IBIAS riser jogs away from the plate.
+
+Output stage drawn with the wrong pull-up width
+-----------------------------------------------
+
+LVS of the first cusp_output found XMP8 at w = 2 against w = 1 in the
+schematic, because it had been drawn with the same generator variant as XMP7.
+It now has its own variant. In the same cell two via1 cuts 10 nm apart merged
+into one oversized cut (via.1a_b); XMP2's drain line now lands on XMN4's via.
+
+Follower rules at the capacitors and wide rails
+-----------------------------------------------
+
+The first cusp_follower failed DRC in five places: met3 fill between the two
+MIM bottom plates left part of the 1.2 um bottom-plate spacing uncovered
+(capm.2b), met3 ends sat 0.3 um from the VDDA rail where a rail over 3 um tall
+needs 0.4 um (met3.3d), the mid wire passed 0.25 um from a wide VSS bar
+(met2.3b), a row of contacts started off the 5 nm grid and snapped to
+alternating pitches (mcon.2), and a column of tap contacts stopped 0.1 um
+short of a met1 pad (met1.2). Each was moved to its rule.
+
+Via3 cuts snapped one by one
+----------------------------
+
+The first DRC of the whole macro found 91 via3 pairs 0.195 um apart along the
+VSS strap. The shared via routine snapped each cut's centre to the 5 nm grid
+on its own, so a 0.4 um pitch became 0.395 and 0.405 um in turn. It now snaps
+the first cut and steps the exact pitch from it. The same run found two met3
+wires of the bias-to-follower links reaching 0.2 um past their pads towards
+the cells' rails; they now end at the pad edges.
+
+OUT loaded with 20 fF by the macro's wiring
+-------------------------------------------
+
+The first extraction of the whole macro added 20.0 fF to OUT and 12.5 fF to
+OUTB, against a budget of 15 fF each. The output cell's pads were in the
+opposite order to the core's risers, so OUT stepped over OUTB and then ran
+95 um up beside the VSS strap with a 0.4 um gap (12.9 fF more to VSS than in
+the core alone). The output cell's pads now keep the core's order, and OUT
+runs 1.5 um clear of OUTB and 2.7 um from the strap: 11.4 fF on OUT and
+11.5 fF on OUTB, with the output cell's own 2.5 fF included.
+
+Planted core fault shorted OUTB to the VSS strap
+------------------------------------------------
+
+In the CI run on commit 720eb7c the planted fault that draws each tee's shunt
+leg from one unit was not caught: the model bench failed in the patched copy
+instead of reading a large hysteresis. The patched core assigns its own
+channel tracks afresh and put its VSS riser between the OUT and OUTB risers,
+so the VSS strap, drawn over the riser, covered OUTB's met4 rise and joined
+the two nets. In the same copy the extraction named no inner net, because a
+planted layout fault is extracted without the schematic's names, and the model
+fit's probes found nothing. The VSS strap now keeps clear of OUT and OUTB and
+reaches a riser between them through a tab below their vias, the macro script
+stops if one met4 piece carries two nets' names, and the probed nets are
+labelled in the macro's top cell. The patched copy then read 128 to 135 mV of
+model hysteresis (CI run on commit 43db878).
+
+Macro abstract offset by the core's margin
+------------------------------------------
+
+The first LEF of the macro had its origin at x = 1 um and a width of 238.6 um,
+because Magic took the outline of the drawn shapes and nothing but the core
+reached the left edge. The macro now carries a boundary shape over its full
+240 by 204 um.

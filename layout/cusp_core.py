@@ -5,19 +5,14 @@ the guard rings and wires every net in channels of met2 tracks that met3 risers 
 """
 
 import argparse
-import os
-import subprocess
-import sys
+import json
 import tempfile
 from pathlib import Path
 
 import gdstk
 
-GRID = 0.005
-TAP, LICON, LI, MCON = (65, 44), (66, 44), (67, 20), (67, 44)
-M1, VIA1, M2, VIA2, M3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
-NWELL, NSDM, PSDM, HVI, HVNTM = (64, 20), (93, 44), (94, 20), (75, 20), (125, 20)
-LABELS = {M2: (69, 5), M3: (70, 5)}
+from kit import (HVNTM, LABELS, M1, M2, M3, NSDM, PSDM, VIA1, VIA2, bounds, bounds_of, box, generate, resistor, ring,
+                 save, snap, transistor)
 
 PITCH = 0.7         # met2 tracks
 RISER_PITCH = 1.0   # met3 risers
@@ -29,60 +24,6 @@ PORTS = "A B OUT OUTB VCM ENH PDH VDDA VSS".split()
 # back as a false input step. They and the preamp outputs leave the shared channels and run in
 # pairs between VSS tracks, above the other tracks of the channel under the band they feed.
 QUIET = ("INP", "INN", "OUTP", "OUTN")
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def bounds(cell, layer=None):
-    shapes = [p for p in cell.get_polygons() if layer is None or (p.layer, p.datatype) == layer]
-    if not shapes:
-        return None
-    corners = [p.bounding_box() for p in shapes]
-    return (min(c[0][0] for c in corners), min(c[0][1] for c in corners),
-            max(c[1][0] for c in corners), max(c[1][1] for c in corners))
-
-
-# devices from the pdk generators
-
-def resistor(width, length, units):
-    kind = {0.35: "0p35", 0.69: "0p69", 2.85: "2p85"}[width]
-    return f"sky130_fd_pr__res_high_po_{kind}", f"l {length} nx {units} guard 0"
-
-
-def transistor(polarity, width, length, fingers):
-    return f"sky130_fd_pr__{polarity}fet_g5v0d10v5", f"w {width} l {length} nf {fingers} guard 0 topc 1 botc 0"
-
-
-def generate(variants, folder):
-    lines = ["proc make {name device params} {",
-             "    load $name -silent",
-             "    box values 0 0 0 0",
-             "    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]",
-             "    gds write $name.gds",
-             "}"]
-    lines += [f"make {name} {device} {{{params}}}" for name, (device, params) in variants.items()]
-    lines.append("quit -noprompt")
-    (folder / "devices.tcl").write_text("\n".join(lines) + "\n")
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "devices.tcl"],
-                   cwd=folder, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, stdin=subprocess.DEVNULL)
-    cells = {}
-    for name in variants:
-        path = folder / f"{name}.gds"
-        if not path.exists():
-            sys.exit(f"magic wrote no {path.name}; see {folder}/devices.tcl")
-        top = gdstk.read_gds(str(path)).top_level()
-        if len(top) != 1 or top[0].references:
-            sys.exit(f"{path.name} is not one flat cell")
-        cells[name] = top[0]
-    return cells
 
 
 # placed items
@@ -107,10 +48,6 @@ def array(cell, nets):
         heads[len(pins)] = (column, (low[1] + low[3]) / 2)
         pins.append(((low[0] + low[2]) / 2, low[1], lower, "down"))
     return Item(cell, pins, heads)
-
-
-def bounds_of(cell, layer):
-    return [(*p.bounding_box()[0], *p.bounding_box()[1]) for p in cell.polygons if (p.layer, p.datatype) == layer]
 
 
 def chain(nodes, top_first=True):
@@ -150,37 +87,9 @@ def group(name, polarity, devices, cells, flip=False):
 
     # guard ring
     x0, y0, x1, y1 = bounds(cell)
-    x0, y0, x1, y1 = snap(x0 - 0.3), snap(y0 - 0.3), snap(x1 + 0.3), snap(y1 + 0.3)
-    tap, implant, net = (0.29, PSDM, "VSS") if polarity == "n" else (0.29, NSDM, "VDDA")
-    sides = ((x0 - tap, y0 - tap, x1 + tap, y0), (x0 - tap, y1, x1 + tap, y1 + tap), (x0 - tap, y0, x0, y1), (x1, y0, x1 + tap, y1))
-    for n, (a0, b0, a1, b1) in enumerate(sides):
-        box(cell, TAP, a0, b0, a1, b1)
-        box(cell, implant, a0 - 0.125, b0 - 0.125, a1 + 0.125, b1 + 0.125)
-        horizontal = n < 2
-        if horizontal:
-            box(cell, LI, a0 + 0.06, b0 + 0.06, a1 - 0.06, b1 - 0.06)
-        else:
-            box(cell, LI, a0 + 0.06, b0 - tap + 0.06, a1 - 0.06, b1 + tap - 0.06)
-        start, stop = (a0, a1) if horizontal else (b0, b1)
-        across = (b0 + b1) / 2 if horizontal else (a0 + a1) / 2
-        steps = int((stop - start - 0.8) / 0.34)
-        first = snap((start + stop) / 2 - steps * 0.17)
-        for k in range(steps + 1):
-            along = snap(first + k * 0.34)
-            if horizontal:
-                box(cell, LICON, along - 0.085, across - 0.085, along + 0.085, across + 0.085)
-            else:
-                box(cell, LICON, across - 0.085, along - 0.085, across + 0.085, along + 0.085)
-    for cx in (x0 - tap / 2, x1 + tap / 2):
-        cy = y0 - tap / 2
-        box(cell, MCON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-        box(cell, M1, cx - 0.16, cy - 0.16, cx + 0.16, cy + 0.16)
-        pins.append((cx, cy - 0.16, net, "down"))
-    outer = (x0 - tap - 0.185, y0 - tap - 0.185, x1 + tap + 0.185, y1 + tap + 0.185)
-    if polarity == "p":
-        outer = (x0 - tap - 0.33, y0 - tap - 0.33, x1 + tap + 0.33, y1 + tap + 0.33)
-        box(cell, NWELL, *outer)
-    box(cell, HVI, *outer)
+    net = "VSS" if polarity == "n" else "VDDA"
+    contacts, _ = ring(cell, polarity, snap(x0 - 0.3), snap(y0 - 0.3), snap(x1 + 0.3), snap(y1 + 0.3))
+    pins += [(cx, cy - 0.16, net, "down") for cx, cy in contacts]
     if not flip:
         return Item(cell, pins)
     mirror = gdstk.Cell(name + "_flipped")
@@ -438,30 +347,34 @@ def draw(rows, top):
         for ty in ys:
             box(top, VIA2, x - 0.1, ty - 0.1, x + 0.1, ty + 0.1)
 
-    # port labels
-    for net in PORTS:
+    # a point on each net's wiring; the ports are labelled there
+    points = {}
+    for net, found in channels.items():
         if net in slots:
-            top.add(gdstk.Label(net, (slots[net], snap(min(heights[net]))), layer=LABELS[M3][0], texttype=LABELS[M3][1]))
+            points[net] = ("met3", slots[net], snap(min(heights[net])))
         else:
-            (band, side), _ = next(iter(channels[net].items()))
+            (band, side), _ = next(iter(found.items()))
             number, left, _ = assigned[(band, side), net]
-            top.add(gdstk.Label(net, (snap(left + 0.4), snap(track_y(band, side, number))), layer=LABELS[M2][0], texttype=LABELS[M2][1]))
+            points[net] = ("met2", snap(left + 0.4), snap(track_y(band, side, number)))
+    for net in PORTS:
+        layer, x, y = points[net]
+        metal = M3 if layer == "met3" else M2
+        top.add(gdstk.Label(net, (x, y), layer=LABELS[metal][0], texttype=LABELS[metal][1]))
+    return points
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("-o", "--output", default="build/layout/cusp_core.gds")
+    parser.add_argument("--nets", help="also write a point on each net's wiring to this JSON file")
     args = parser.parse_args()
-    library = gdstk.Library("cusp", unit=1e-6, precision=1e-9)
     with tempfile.TemporaryDirectory() as folder:
         cells = generate(variants(), Path(folder))
         top = gdstk.Cell("cusp_core")
-        draw(bands(cells), top)
-    library.add(top, *top.dependencies(True))
-    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.output)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"cusp_core: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+        points = draw(bands(cells), top)
+    save(top, args.output)
+    if args.nets:
+        Path(args.nets).write_text(json.dumps(points, indent=1, sort_keys=True) + "\n")
 
 
 if __name__ == "__main__":

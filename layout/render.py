@@ -6,7 +6,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 SHOWN = {(64, 20): "nwell", (65, 20): "diff", (65, 44): "tap", (66, 20): "poly", (67, 20): "li1",
-         (68, 20): "met1", (69, 20): "met2", (70, 20): "met3", (86, 20): "poly resistor implant"}
+         (68, 20): "met1", (69, 20): "met2", (70, 20): "met3", (71, 20): "met4", (89, 44): "mim top plate",
+         (86, 20): "poly resistor implant"}
 
 
 def main():

@@ -32,6 +32,7 @@ module cusp_receiver_model(a, b, ro, en, hold, vdda, vccd, vss);
     parameter real tau_comparator = 0.79e-9 from (0:inf);
     parameter real gain_inverters = 50 from (0:inf);
     parameter real tau_output = 1.34e-9 from (0:inf);
+    parameter real gain_output = 90 from (0:inf);
 
     // bias and supply
     parameter real tau_bias = 200e-9 from (0:inf);
@@ -88,7 +89,7 @@ module cusp_receiver_model(a, b, ro, en, hold, vdda, vccd, vss);
         // ro is high while held, off or settling
         held = 0.5 + 0.5 * squash((V(hold, vss) - V(vccd, vss) / 2) / v_logic_edge);
         live = 0.5 + 0.5 * squash((V(bias) - 0.95) / 0.01);
-        level = 0.5 + 0.5 * V(shifter);
+        level = 0.5 + 0.5 * squash(gain_output * V(shifter));
         I(ro, vss) <+ (V(ro, vss) - V(vccd, vss) * (1 - (1 - held) * live * (1 - level))) / r_output;
     end
 endmodule

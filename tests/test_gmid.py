@@ -1,4 +1,6 @@
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -7,6 +9,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import gmid  # noqa: E402
+
+SCRIPT = Path(gmid.__file__)
 
 THERMAL_VOLTAGE = 0.025852
 SLOPE_FACTOR = 1.35
@@ -158,3 +162,17 @@ def test_failed_measure():
            "meas tran tplh_r10 failed!\n")
     with pytest.raises(gmid.TableError):
         gmid.read_measures(log, ["tphl_r10", "tplh_r10"])
+
+
+# kit path
+
+@pytest.mark.parametrize("pdk_root", [None, "/nokit"])
+def test_missing_kit_fails(tmp_path, pdk_root):
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    if pdk_root:
+        env["PDK_ROOT"] = pdk_root
+    result = subprocess.run([sys.executable, str(SCRIPT), "--out", str(tmp_path / "tables"), "--jobs", "1"],
+                            capture_output=True, text=True, env=env)
+    assert result.returncode != 0
+    assert "PDK_ROOT" in result.stderr
+    assert not (tmp_path / "tables").exists()

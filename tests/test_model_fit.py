@@ -86,6 +86,57 @@ def test_slewing_pole_before_its_input_fails():
         model_fit.fit_slewing_pole(time, target, (9e-9, 49e-9))
 
 
+# output edge
+
+def ramps(rise, fall):
+    """0 to 1 and back with straight edges of the given 0-100% times, at 10 and 50 ns."""
+    time = np.linspace(0, 90e-9, 90001)
+    value = np.interp(time, [0, 10e-9, 10e-9 + rise, 50e-9, 50e-9 + fall, 90e-9], [0, 0, 1, 1, 0, 0])
+    return time, value
+
+
+def test_edge_time_known_answer():
+    time, value = ramps(1e-9, 1e-9)
+    assert model_fit.edge_time(time, value, 0.0, 1.0) == pytest.approx(0.8e-9, rel=0.01)
+    assert model_fit.edge_time(time, 1.8 * value, 0.0, 1.8) == pytest.approx(0.8e-9, rel=0.01)
+
+
+def test_edge_time_averages_unequal_edges_in_either_order():
+    time, value = ramps(1e-9, 3e-9)
+    swapped = ramps(3e-9, 1e-9)[1]
+    assert model_fit.edge_time(time, value, 0.0, 1.0) == pytest.approx(1.6e-9, rel=0.01)
+    assert model_fit.edge_time(time, swapped, 0.0, 1.0) == pytest.approx(1.6e-9, rel=0.01)
+
+
+def test_edge_time_without_a_full_edge_fails():
+    time, value = ramps(1e-9, 1e-9)
+    with pytest.raises(FitError):
+        model_fit.edge_time(time, 0.5 * value, 0.0, 1.0)
+    with pytest.raises(FitError):
+        model_fit.edge_time(time, value, 1.0, 0.0)
+
+
+def test_output_gain_reproduces_the_edge():
+    time, target = step_pair()
+    shifter = model_fit.pole_response(time, target, 1.3e-9)
+    for reference in (0.2e-9, 0.4e-9):
+        gain = model_fit.fit_output_gain(time, shifter, reference)
+        edge = model_fit.edge_time(time, 0.5 + 0.5 * np.tanh(gain * shifter), 0.0, 1.0)
+        assert edge == pytest.approx(reference, rel=0.01)
+    # half the edge takes about twice the gain
+    ratio = model_fit.fit_output_gain(time, shifter, 0.2e-9) / model_fit.fit_output_gain(time, shifter, 0.4e-9)
+    assert ratio == pytest.approx(2.0, rel=0.1)
+
+
+def test_output_gain_out_of_range_fails():
+    time, target = step_pair()
+    shifter = model_fit.pole_response(time, target, 1.3e-9)
+    with pytest.raises(FitError):
+        model_fit.fit_output_gain(time, shifter, 1e-14)
+    with pytest.raises(FitError):
+        model_fit.fit_output_gain(time, np.abs(shifter) + 0.1, 0.2e-9)
+
+
 # operating points and measures
 
 def test_ops_known_answer():

@@ -11,8 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIBRARY = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # name: (model section, temperature, vdda)
 CORNERS = {
@@ -55,6 +54,17 @@ class TableError(Exception):
     pass
 
 
+def library():
+    """The kit's combined model library under $PDK_ROOT, which must be set and hold it."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TableError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    path = Path(root) / LIBRARY
+    if not path.is_file():
+        raise TableError(f"no model library at {path}; check PDK_ROOT")
+    return path
+
+
 def probe(instance, device, parameter):
     # the kit device is a subcircuit around one BSIM4 instance named m<device>
     return f"@m.{instance}.m{device}[{parameter}]"
@@ -78,7 +88,7 @@ def gmid_deck(device, corner):
     sign = 1 if device == "nfet" else -1
     lines = [
         f"gm/ID sweep {model} {corner}",
-        f".lib {LIBRARY} {section}",
+        f".lib {library()} {section}",
         f".temp {temp}",
         f".option temp={temp}",
         "",
@@ -129,7 +139,7 @@ def delay_deck(corner):
     wn = INVERTER_NMOS_WIDTH
     lines = [
         f"thick-oxide inverter fanout-of-{FANOUT} delay {corner}",
-        f".lib {LIBRARY} {section}",
+        f".lib {library()} {section}",
         f".temp {temp}",
         f".option temp={temp}",
         "",
@@ -377,6 +387,12 @@ def main(argv=None):
     parser.add_argument("--out", default="build/tables", type=Path)
     parser.add_argument("--jobs", default=2, type=int)
     args = parser.parse_args(argv)
+
+    try:
+        library()
+    except TableError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
 
     out = args.out.resolve()
     runs = out / "runs"

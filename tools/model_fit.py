@@ -4,7 +4,6 @@ compare its propagation delay with the transistors' on the delay bench's drive."
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -22,19 +21,19 @@ set norefvalue
 set ngbehavior=hsa
 """
 
-# inner nets of the core, as extracted and as drawn in the schematic
+# inner nets of the core inside the receiver, as extracted and as drawn in the schematic
 PROBES = {
     "extracted": {
-        "inp": "xcore.inp", "inn": "xcore.inn",
-        "d1p": "xcore.xpreamp_d1p", "d1n": "xcore.xpreamp_d1n",
-        "outp": "xcore.outp", "outn": "xcore.outn",
-        "co": "xcore.xcomparator_co",
+        "inp": "xdut.xcore_inp", "inn": "xdut.xcore_inn",
+        "d1p": "xdut.xcore_xpreamp_d1p", "d1n": "xdut.xcore_xpreamp_d1n",
+        "outp": "xdut.xcore_outp", "outn": "xdut.xcore_outn",
+        "co": "xdut.xcore_xcomparator_co",
     },
     "schematic": {
-        "inp": "xcore.inp", "inn": "xcore.inn",
-        "d1p": "xcore.xpreamp.d1p", "d1n": "xcore.xpreamp.d1n",
-        "outp": "xcore.outp", "outn": "xcore.outn",
-        "co": "xcore.xcomparator.co",
+        "inp": "xdut.xcore.inp", "inn": "xdut.xcore.inn",
+        "d1p": "xdut.xcore.xpreamp.d1p", "d1n": "xdut.xcore.xpreamp.d1n",
+        "outp": "xdut.xcore.outp", "outn": "xdut.xcore.outn",
+        "co": "xdut.xcore.xcomparator.co",
     },
 }
 
@@ -185,6 +184,46 @@ def fit_slewing_pole(time, target, reference, level=0.0):
     return math.sqrt(low * high)
 
 
+def edge_time(time, value, low, high):
+    """Mean 10-90% transition time of value between the levels low and high, over every full edge."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if high <= low:
+        raise FitError("edge levels out of order")
+    lower, upper = low + 0.1 * (high - low), low + 0.9 * (high - low)
+    spans = []
+    for direction, start, stop in ((1, lower, upper), (-1, upper, lower)):
+        begins = crossings(time, value, start, direction)
+        ends = crossings(time, value, stop, direction)
+        for begin in begins:
+            later = ends[ends > begin]
+            if later.size:
+                spans.append(later[0] - begin)
+    if not spans:
+        raise FitError("no full edge between 10% and 90%")
+    return float(np.mean(spans))
+
+
+def fit_output_gain(time, shifter, reference):
+    """Steepness of the output stage after its pole that gives the transistors' 10-90% edge."""
+    def edge(gain):
+        try:
+            return edge_time(time, 0.5 + 0.5 * np.tanh(gain * shifter), 0.0, 1.0)
+        except FitError:
+            return math.inf
+
+    low, high = 1.0, 1e4
+    if edge(low) < reference or edge(high) > reference:
+        raise FitError("no output gain reproduces the transistors' edge")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if edge(middle) > reference:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def fit_parameters(ops, ac, step, vccd, vbus=2.5):
     """Model parameters from the operating points, the open-loop AC run and the
     closed-loop step, as {name: value}."""
@@ -247,8 +286,12 @@ def fit_parameters(ops, ac, step, vccd, vbus=2.5):
     tau_comparator = fit_slewing_pole(
         time, trip + swing * np.tanh(gain_comparator * second / swing),
         edge_times(time, comparator, trip), level=trip)
-    tau_output = fit_slewing_pole(time, np.tanh(GAIN_INVERTERS * (comparator - trip) / swing),
-                                  edge_times(time, ro, vccd / 2))
+    decision = np.tanh(GAIN_INVERTERS * (comparator - trip) / swing)
+    tau_output = fit_slewing_pole(time, decision, edge_times(time, ro, vccd / 2))
+
+    # the output pole sets the delay; a steep stage behind it gives ro the transistors' edge
+    gain_output = fit_output_gain(time, pole_response(time, decision, tau_output),
+                                  edge_time(time, ro, 0.0, vccd))
     i_active = float(np.mean(supply[time > 80e-9]))
 
     return {
@@ -257,7 +300,8 @@ def fit_parameters(ops, ac, step, vccd, vbus=2.5):
         "offset": offset, "gain1": gain1, "limit1": limit1, "tau1": tau1,
         "miller1": miller1, "gain2": gain2, "limit2": limit2, "tau2": tau2,
         "gain_comparator": gain_comparator, "tau_comparator": tau_comparator,
-        "gain_inverters": GAIN_INVERTERS, "tau_output": tau_output, "i_active": i_active,
+        "gain_inverters": GAIN_INVERTERS, "tau_output": tau_output, "gain_output": gain_output,
+        "i_active": i_active,
     }
 
 
@@ -341,6 +385,17 @@ def square_deck(title, head, dut, vcm, record):
             f".control\nrun\nwrdata {record} v(ab) v(ro)\n.endc\n.end\n")
 
 
+def step_deck(head, card):
+    # the drive of model_step.inc, on the model with the transistors' load
+    return ("cusp-receiver model step\n" + head + card
+            + "Vdda vdda 0 {vdd}\nVccd vccd 0 {vccd}\nVen en 0 {vccd}\nVhold hold 0 0\n"
+            "Vdata data 0 pwl(0 -1 10n -1 12n 1 50n 1 52n -1)\n"
+            "Ba a_src 0 v=2.5+0.75*v(data)\nBb b_src 0 v=2.5-0.75*v(data)\n"
+            "Ra a_src a 50\nRb b_src b 50\n"
+            "Nrx a b ro en hold vdda vccd 0 rx\nXload ro vccd 0 bench_load\n"
+            ".control\ntran 5p 90n\nwrdata step_model.txt v(ro)\n.endc\n.end\n")
+
+
 def ramp_deck(head, card):
     # 250 mV each way over 20 us, so the model's delay moves a threshold by 0.3 mV
     return ("cusp-receiver model thresholds, slow triangle\n" + head + card
@@ -398,8 +453,7 @@ def main(argv=None):
     transistor, model = {}, {}
     for vcm in args.vcm:
         key = f"vcm {vcm:g}"
-        dut = (includes(ROOT / "circuit" / "cusp_receiver.spice")
-               + "Vref vref 0 {vdd}\nXiref ibias vref 0 bench_iref\n"
+        dut = ("Vref vref 0 {vdd}\nXiref ibias vref 0 bench_iref\n"
                "Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver\n")
         output = run_ngspice(square_deck("cusp-receiver delay, transistors", cells, dut, vcm,
                                          f"square_transistors_{vcm:g}.txt"),
@@ -410,6 +464,13 @@ def main(argv=None):
                                          f"square_model_{vcm:g}.txt"),
                              f"delay_model_{vcm:g}", folder)
         model[key] = read_measures(output, ("tplh", "tphl"))
+
+    # ro's edge on the fit's step, transistors and model
+    time, columns = read_columns(folder / "fit_step.txt", 5)
+    transistor_edge = edge_time(time, columns[3], 0.0, args.vccd)
+    run_ngspice(step_deck(cells, card), "step_model", folder)
+    time, (ro,) = read_columns(folder / "step_model.txt", 1)
+    model_edge = edge_time(time, ro, 0.0, args.vccd)
 
     # the model's own thresholds
     run_ngspice(ramp_deck(includes(args.header), card), "ramp_model", folder)
@@ -423,6 +484,8 @@ def main(argv=None):
     print(f"delay_error_pct = {delay_error(transistor, model):.2f}")
     print(f"model_delay_ns = {max(max(v.values()) for v in model.values()) * 1e9:.3f}")
     print(f"transistor_delay_ns = {max(max(v.values()) for v in transistor.values()) * 1e9:.3f}")
+    print(f"model_edge_ns = {model_edge * 1e9:.4f}")
+    print(f"transistor_edge_ns = {transistor_edge * 1e9:.4f}")
     print(f"model_hysteresis_mv = {(rising - falling) * 1e3:.2f}")
     print(f"model_offset_mv = {(rising + falling) / 2 * 1e3:.2f}")
     return 0
