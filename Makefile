@@ -7,14 +7,14 @@ CORE_CONFIG = signoff/cusp_core.toml
 MACRO_CONFIG = signoff/cusp_macro.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps wake model logic layout tables test function signoff crossings pending ci clean datasheet
+.PHONY: all deps wake model logic layout tables test function signoff crossings pending ci clean datasheet delay_curve
 
 all: wake model layout
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-wake: build/rtl/cusp_wake.spice
+wake: build/rtl/cusp_wake.spice build/rtl/cusp_wake_cosim.vvp
 
 build/rtl/cusp_wake.json: rtl/cusp_wake.sv flow/synth_wake.tcl
 	mkdir -p build/rtl
@@ -22,6 +22,12 @@ build/rtl/cusp_wake.json: rtl/cusp_wake.sv flow/synth_wake.tcl
 
 build/rtl/cusp_wake.spice: build/rtl/cusp_wake.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< -o $@
+
+# the function bench's sequencer, for d_cosim
+build/rtl/cusp_wake_cosim.vvp: bench/cusp_wake_cosim.sv rtl/cusp_wake.sv
+	test -d "$(KIT_VERILOG)"
+	mkdir -p build/rtl
+	$(ICARUS) -s cusp_wake_cosim -o $@ bench/cusp_wake_cosim.sv $(WAKE_SOURCES)
 
 model: build/model/cusp_receiver.osdi
 
@@ -47,7 +53,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 function: deps wake layout
-	$(SIGNOFF) sim $(CONFIG) function --corner tt -j 2
+	$(SIGNOFF) sim $(CONFIG) function --corner tt -j 6
 
 # every configuration runs even when one fails
 signoff: wake model layout
@@ -70,7 +76,7 @@ pending:
 ci: test signoff pending
 
 clean:
-	rm -rf build/rtl build/model build/logic build/flow build/tables build/layout build/signoff build/crossings
+	rm -rf build/rtl build/model build/logic build/flow build/tables build/layout build/signoff build/crossings build/delay_curve build/delay_curve.log
 
 CELLS = cusp_core cusp_follower cusp_bias cusp_output
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -111,8 +117,18 @@ crossings: wake layout
 	--benches $(CROSSING_BENCHES) --corners $(CROSSINGS) \
 	--commit "$$(cat build/crossings/commit)" -o doc/crossings.rst
 
-# the datasheet's plots and table from one run of the receiver's configuration
+# delay against differential amplitude at the four corners in the standard mode, outside CI;
+# the mode pins are held low, so the ISO 11898 row's fixed levels run in the standard mode too
+CURVE_JOBS ?= 8
+delay_curve: wake layout
+	$(SIGNOFF) sim $(CONFIG) delay --samples 0 -j $(CURVE_JOBS) --at fs=0 --at can=0 --at rate_mbps=25 \
+	--at vcm=-2,7 --at amplitude=0.2,0.3,0.5,0.75,1,1.5 --out build/delay_curve > build/delay_curve.log 2>&1
+
+# the datasheet's plots and tables from one run of the receiver's configuration and the delay sweep
 RUN ?= build/signoff/cusp_receiver
+CURVE ?= build/delay_curve
 datasheet:
 	test -n "$(LABEL)" || { echo "set LABEL to name the run" >&2; exit 1; }
-	$(PYTHON) tools/datasheet.py --run $(RUN) --label "$(LABEL)" --plots doc/plots --table doc/characteristics.rst
+	test -n "$(CURVE_LABEL)" || { echo "set CURVE_LABEL to name the delay sweep" >&2; exit 1; }
+	$(PYTHON) tools/datasheet.py --run $(RUN) --label "$(LABEL)" --plots doc/plots --table doc/characteristics.rst \
+	--curve $(CURVE) --curve-label "$(CURVE_LABEL)"

@@ -13,3 +13,8 @@ Vload vload vccd 0
 Xbuf in vss vss vload vload out sky130_fd_sc_hd__buf_2
 Cout out vss 5f
 .ends
+
+* mode pins at vccd levels: fs and can are 0 or 1, set by a deck or by a row
+.param fs=0 can=0
+Vfs fs 0 {fs*vccd}
+Vcan can 0 {can*vccd}

@@ -1,4 +1,4 @@
-cusp-receiver propagation delay, +/-1.5 V differential square wave
+cusp-receiver propagation delay, a differential square wave between vlow and vhigh (+/-1.5 V)
 .param vdd=3.3 vccd=1.8 vcm=2.5 rate_mbps=25
 .param bit={1u/rate_mbps} tstart=1.5u
 .include common.inc
@@ -7,7 +7,7 @@ cusp-receiver propagation delay, +/-1.5 V differential square wave
 
 Vref vref 0 {vdd}
 Xiref ibias vref 0 bench_iref
-Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
+Xdut a b ro en fs can hold ibias vdda vccd 0 cusp_receiver
 
 .tran 0.1n {tstart+6*bit}
 .save v(ab) v(ro)

@@ -21,7 +21,7 @@ Ven srcen 0 pulse(0 {vccd} 1u 2n 2n 10u 20u)
 Ren srcen en 50
 
 Vhold hold 0 0
-Xdut pina pinb ro en hold ibias vdda vccd 0 cusp_receiver
+Xdut pina pinb ro en fs can hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 
 * inner nets of the drawn macro, by their flattened names

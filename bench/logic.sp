@@ -50,7 +50,7 @@ Ra a_src a 50
 Rb b_src b 50
 
 * receiver model
-Nrx a b ro en hold vdda vccd 0 rx
+Nrx a b ro en 0 0 hold vdda vccd 0 rx
 .model rx cusp_receiver_model
 Cload ro 0 20f
 

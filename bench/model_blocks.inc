@@ -18,7 +18,7 @@ Rb b_src b 50
 Bbus_current bus_current 0 v=(v(a_src)-v(a))/50
 
 Vhold hold 0 0
-Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
+Xdut a b ro en fs can hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 Bvcm vcm 0 v=v(xdut.vcm)
 

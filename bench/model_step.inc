@@ -15,7 +15,7 @@ Bb b_src 0 v={vbus}-0.75*v(data)
 Ra a_src a 50
 Rb b_src b 50
 
-Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
+Xdut a b ro en fs can hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 
 .control

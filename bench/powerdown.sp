@@ -14,7 +14,7 @@ Vibias iref_out ibias 0
 Vpd pd_src 0 {vccd}
 
 * a and b open
-Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
+Xdut a b ro en fs can hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 
 .meas tran idda avg i(vdda) from=1u to=2u

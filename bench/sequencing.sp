@@ -28,7 +28,7 @@ Ra a_src a 50
 Rb b_src b 50
 
 Xsequencer clk rst_n pd en hold ready vccd 0 cusp_wake
-Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
+Xdut a b ro en fs can hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 
 * ro is judged from the time vccd is within its range until the wake is over

@@ -1,4 +1,4 @@
-* settled thresholds: a coarse pass finds both, then a second pass crosses
+* settled thresholds: a coarse pass finds both (about the sweep's center), then a second pass crosses
 * each at 2 mV/us, slow enough to read the settled fold of the loop; runs once
 * a temperature in $temperatures, where 999 keeps the corner's own; reset
 * restores the deck's temperature, so it is set again after each one
@@ -21,8 +21,8 @@ if $celsius < 500
 end
 tran 2n 12u
 wrdata transfer.txt v(ab) v(decide)
-meas tran coarse_rise find v(ab) when v(decide)=0.5 td=$tstart rise=1
-meas tran coarse_fall find v(ab) when v(decide)=0.5 td=$tstart fall=1
+meas tran coarse_rise find v(diff) when v(decide)=0.5 td=$tstart rise=1
+meas tran coarse_fall find v(diff) when v(decide)=0.5 td=$tstart fall=1
 let lead = 0.02
 let lag = 0.004
 let first_rise = coarse_rise - lead

@@ -22,7 +22,7 @@ Ven srcen 0 {vccd}
 Ren srcen en 50
 Vhold hold 0 0
 
-Xdut pina pinb ro en hold ibias vdda vccd 0 cusp_receiver
+Xdut pina pinb ro en fs can hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 
 * test current into the macro's inner vcm net

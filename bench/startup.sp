@@ -21,7 +21,7 @@ Vb b_src 0 {2.5-0.5*bus}
 Ra a_src a 50
 Rb b_src b 50
 
-Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
+Xdut a b ro en fs can hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 
 .option method=gear

@@ -1,7 +1,10 @@
 * enable at 20 ns and hold released at 1.2 us; the differential input holds at -span and
 * -span/2, crosses the rising threshold slowly from first_rise to last_rise,
-* holds at span/2 and span, then crosses the falling threshold the same way
+* holds at span/2 and span, then crosses the falling threshold the same way; every
+* level is taken about center, the middle of the thresholds in the mode that fs and
+* can select (fail-safe -33.3 and iso 11898 +212 mV per volt of vdda, by design)
 .param tstart=1.5u tfast=0.3u thold=0.3u tslow=4u span=0.4
+.param center={can ? 0.212*vdd : (fs ? -0.0333*vdd : 0)}
 .param first_rise={-0.45*span} last_rise={0.45*span}
 .param first_fall={0.45*span} last_fall={-0.45*span}
 
@@ -22,8 +25,8 @@ Vdiff diff 0 pwl(0 {-span} {tstart} {-span}
 + {tstart+4*tfast+2*thold+tslow} {span} {tstart+4*tfast+3*thold+tslow} {span}
 + {tstart+5*tfast+3*thold+tslow} {first_fall} {tstart+5*tfast+3*thold+2*tslow} {last_fall}
 + {tstart+6*tfast+3*thold+2*tslow} {-span})
-Ba a_src 0 v={vcm}+0.5*v(diff)
-Bb b_src 0 v={vcm}-0.5*v(diff)
+Ba a_src 0 v={vcm}+0.5*({center}+v(diff))
+Bb b_src 0 v={vcm}-0.5*({center}+v(diff))
 Ra a_src a 50
 Rb b_src b 50
 Bprobe ab 0 v=v(a)-v(b)

@@ -19,7 +19,7 @@ Bb b_src 0 v={vcm-0.75*bus}
 Ra a_src a 50
 Rb b_src b 50
 
-Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
+Xdut a b ro en fs can hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 
 * the kit flip-flops need steps of 0.2 ns at most: 1 ns steps lost or added counts at ff_hot

@@ -17,7 +17,7 @@ Va a_src 0 {vcm}
 Vb b_src 0 {vcm}
 Ra a_src a 50
 Rb b_src b 50
-Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver
+Xdut a b ro en fs can hold ibias vdda vccd 0 cusp_receiver
 Xload ro vccd 0 bench_load
 Bcm preamp_cm 0 v=(v(xdut.xcore_outp)+v(xdut.xcore_outn))/2
 

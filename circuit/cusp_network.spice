@@ -1,4 +1,4 @@
-.subckt cusp_network A B INP INN VCM OUT OUTB PDH VDDA VSS
+.subckt cusp_network A B INP INN VCM OUT OUTB PDH FSH FSHB CANH CANHB VDDA VSS
 
 * a side: rin 54k, nine 6k units in series
 XRA1 A ra1 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
@@ -72,4 +72,90 @@ XFB4 fb3 INN VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
 XFB5 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XFB6 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XFB7 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+* mode legs: each mode closes an up-leg from VDDA into one input node and an equal
+* down-leg from the other node to VSS, so the pair injects about VDDA/rleg into the
+* difference at every bus common mode and loads both nodes alike; rin/rleg is the
+* shift per volt of VDDA, and the narrow unit is 10.08 wide units at every corner
+
+* fail-safe: 27 narrow units a leg, 1.59M, -33.1 mV per volt of VDDA
+XSFU fsu FSHB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ 2 uA, its drop 0.5% of the leg at most
+XFU1 fsu fsu1 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU2 fsu1 fsu2 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU3 fsu2 fsu3 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU4 fsu3 fsu4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU5 fsu4 fsu5 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU6 fsu5 fsu6 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU7 fsu6 fsu7 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU8 fsu7 fsu8 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU9 fsu8 fsu9 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU10 fsu9 fsu10 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU11 fsu10 fsu11 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU12 fsu11 fsu12 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU13 fsu12 fsu13 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU14 fsu13 fsu14 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU15 fsu14 fsu15 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU16 fsu15 fsu16 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU17 fsu16 fsu17 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU18 fsu17 fsu18 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU19 fsu18 fsu19 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU20 fsu19 fsu20 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU21 fsu20 fsu21 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU22 fsu21 fsu22 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU23 fsu22 fsu23 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU24 fsu23 fsu24 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU25 fsu24 fsu25 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU26 fsu25 fsu26 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFU27 fsu26 INP VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD1 INN fsd1 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD2 fsd1 fsd2 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD3 fsd2 fsd3 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD4 fsd3 fsd4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD5 fsd4 fsd5 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD6 fsd5 fsd6 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD7 fsd6 fsd7 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD8 fsd7 fsd8 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD9 fsd8 fsd9 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD10 fsd9 fsd10 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD11 fsd10 fsd11 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD12 fsd11 fsd12 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD13 fsd12 fsd13 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD14 fsd13 fsd14 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD15 fsd14 fsd15 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD16 fsd15 fsd16 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD17 fsd16 fsd17 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD18 fsd17 fsd18 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD19 fsd18 fsd19 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD20 fsd19 fsd20 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD21 fsd20 fsd21 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD22 fsd21 fsd22 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD23 fsd22 fsd23 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD24 fsd23 fsd24 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD25 fsd24 fsd25 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD26 fsd25 fsd26 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD27 fsd26 fsd VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XSFD fsd FSH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ as xsfu
+
+* iso 11898: four narrow units in series and five in parallel, 4.2 units a leg,
+* 248k, +213 mV per volt of VDDA; the parallel five sit at the switch, so an opened
+* leg hangs from its node behind 59k
+XSCU cnu CANHB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 13 uA, about 0.7% of the leg
+XCU1 cnu cu4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCU2 cnu cu4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCU3 cnu cu4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCU4 cnu cu4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCU5 cnu cu4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCU6 cu4 cu3 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCU7 cu3 cu2 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCU8 cu2 cu1 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCU9 cu1 INN VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCD1 INP cd1 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCD2 cd1 cd2 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCD3 cd2 cd3 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCD4 cd3 cd4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCD5 cd4 cnd VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCD6 cd4 cnd VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCD7 cd4 cnd VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCD8 cd4 cnd VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCD9 cd4 cnd VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XSCD cnd CANH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ about the drop of xscu
 .ends

@@ -55,6 +55,14 @@ Ports
      - input
      - VCCD
      - Enable from the sequencer, high to run. Read as power-down when VCCD is absent.
+   * - FS
+     - input
+     - VCCD
+     - Fail-safe mode while high and CAN is low.
+   * - CAN
+     - input
+     - VCCD
+     - ISO 11898 mode while high, whatever FS.
    * - HOLD
      - input
      - VCCD
@@ -145,6 +153,72 @@ and falling thresholds) has a mean of |offset_mean| and a sigma of
 |offset_sigma|. The extreme thresholds over the same samples are
 |mismatch_rise| rising and |mismatch_fall| falling, against the
 specification's +/-200 mV.
+
+Operating modes
+---------------
+
+Two static VCCD-domain pins move the decision point. Each mode closes a
+matched pair of switched legs in the network: an up-leg from VDDA into one
+input node and an equal down-leg from the other node to VSS. The pair injects
+about VDDA/R into the difference whatever the bus common mode, so each mode's
+thresholds move by a resistor ratio times VDDA, as the hysteresis does. The
+legs are strings of the narrow tee-arm unit (res_high_po, w 0.35 um), drawn
+side by side with dummies, A side against B side. The shift is set by the
+ratio of the input resistor to the leg, and the narrow unit measures 10.08
+wide units at every corner and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - FS
+     - CAN
+     - Mode
+     - Legs closed
+     - Shift per volt of VDDA
+   * - 0
+     - 0
+     - standard
+     - none
+     - 0
+   * - 1
+     - 0
+     - fail-safe
+     - up into INP, down from INN, 27 units (1.59 Mohm) each
+     - -33.3 mV/V (-110 mV at 3.3 V)
+   * - x
+     - 1
+     - ISO 11898
+     - up into INN, down from INP, 4.2 units (248 kohm) each
+     - +212 mV/V (+700 mV at 3.3 V)
+
+FS and CAN are decoded in the VCCD domain before their level shifters: FS
+counts only while CAN is low, so CAN wins, and both count only while EN is
+high. In power-down every leg is open, and with VCCD absent the shifters read
+the standard mode. The modes may be changed while the receiver runs; RO is
+correct within 1 us of the change.
+
+In the fail-safe mode both thresholds lie below zero, so a bus that is idle,
+open, shorted or terminated with no driver reads high with no bus biasing. The
+idle-bus bench drives the bus low, lets go, and then leaves A and B open,
+shorts them, or puts 120 ohm across them. Each pin carries 2 pF of pad and ESD
+capacitance in that bench. An open bus settles through the network's 57 kohm
+into each wire, so a larger capacitance on the pins delays RO's rise in
+proportion. In the ISO 11898 mode the decision lies inside the 0.5 to 0.9 V
+band of a CAN receiver.
+
+The tables give the worst value of each row over the bus common modes -2, 2.5
+and 7 V at each corner, and the range over 30 fixed-seed mismatch samples at
+tt with the bus at 2.5 V.
+
+Fail-safe mode
+~~~~~~~~~~~~~~
+
+.. include:: mode_failsafe.rst
+
+ISO 11898 mode
+~~~~~~~~~~~~~~
+
+.. include:: mode_iso11898.rst
 
 Crossings
 ---------
@@ -350,10 +424,10 @@ devices of the extracted macro).
 Layout
 ------
 
-The macro ``cusp_receiver`` is 240 by 204 um (48,960 um2) with its origin at
-the lower-left corner. Every signal pin is at the boundary, and the supplies
-are met4 straps across the whole height for the chip's grid to drop vias on.
-build/layout/cusp_receiver.lef is its abstract, written by Magic.
+The macro ``cusp_receiver`` is 302.7 by 178 um (53,881 um2) with its origin
+at the lower-left corner. Every signal pin is at the boundary, and the
+supplies are met4 straps across the whole height for the chip's grid to drop
+vias on. build/layout/cusp_receiver.lef is its abstract, written by Magic.
 
 .. list-table::
    :header-rows: 1
@@ -365,55 +439,65 @@ build/layout/cusp_receiver.lef is its abstract, written by Magic.
    * - A
      - bottom
      - met2
-     - 5.755 to 6.155
+     - 4.255 to 4.655
    * - B
      - bottom
      - met2
-     - 9.085 to 9.485
-   * - RO
-     - top
-     - met3
-     - 95.935 to 96.835
+     - 7.585 to 7.985
    * - HOLD
      - top
      - met3
-     - 101.765 to 102.665
-   * - EN
+     - 206.015 to 206.915
+   * - RO
      - top
      - met3
-     - 206.47 to 207.47
+     - 211.845 to 212.745
    * - IBIAS
      - top
      - met3
-     - 222.905 to 223.905
+     - 266.09 to 267.09
+   * - EN
+     - top
+     - met3
+     - 267.39 to 268.39
+   * - FS
+     - top
+     - met3
+     - 268.69 to 269.69
+   * - CAN
+     - top
+     - met3
+     - 269.99 to 270.99
    * - VSS
      - strap, full height
      - met4
-     - 101.2 to 104.2 and 204.5 to 207.5
+     - 123.0 to 126.0 and 266.59 to 269.59
    * - VDDA
      - strap, full height
      - met4
-     - 127.0 to 130.0 and 208.0 to 211.0
+     - 132.0 to 135.0 and 270.09 to 273.09
    * - VCCD
      - strap, full height
      - met4
-     - 106.705 to 109.705 and 211.5 to 214.5
+     - 273.59 to 276.59
 
-The core sits at the bottom left with the bus pins under its input network,
-the VCM follower beside the core's VCM end at the bottom right, the output
-stage above the middle of the core and the bias block at the top right. Each
-cell is drawn by its own script in layout/ with devices from the kit's Magic
-generators, and layout/cusp_receiver.py places them and writes every wire
-between them by net. The whole macro passes Magic's DRC, the kit's KLayout
-DRC and LVS, and its extraction holds 1,608 fF of wiring capacitance (CI run
-on commit 43db878). The wiring between the cells stays inside its budgets:
-VCM reaches the core over 1.2 ohm of met3 (sheet resistance times squares,
-from the layout script), OUT and OUTB gain 11.4 and 11.5 fF over the core
-alone, and the delay on the whole extraction is 12.63 ns at ss_hot against
-12.4 ns with only the core extracted.
+The core fills the left of the macro with the bus pins under its input
+network. The VCM follower sits beside the core's VCM end at the bottom right
+and the bias block above it, and the output stage sits in the core's empty
+top-right corner, over the ends of the OUT and OUTB tracks. Each cell is drawn
+by its own script in layout/ with devices from the kit's Magic generators.
+The core's script draws its wiring from a track plan written out by net, and
+layout/cusp_receiver.py places the cells and writes every wire between them
+by net. The mode nets from the bias block reach the core's mode switches
+through a five-track met2 channel above the core.
+
+The wiring between the cells stays inside its budgets: VCM reaches the core
+over 0.97 ohm of met3 (sheet resistance times squares, from the layout
+script), and OUT and OUTB gain 5.2 and 3.7 fF over the core alone.
+|layout_figures|
 
 .. figure:: plots/macro_layout.png
 
-   The macro, 240 by 204 um, from layout/cusp_receiver.py: the core at the
-   bottom left, the VCM follower at the bottom right, the output stage above
-   the core and the bias block at the top right, with the met4 supply straps.
+   The macro, 302.7 by 178 um, from layout/cusp_receiver.py: the core on the
+   left, the VCM follower and the bias block in the right column, the output
+   stage in the core's top-right corner, and the met4 supply straps.

@@ -8,7 +8,9 @@ circuit was then reviewed in the same way, by reading its netlists and
 running its benches with changed sweep times and extra probes (R1 to R4).
 The built specification was reviewed once more, by reading the netlists,
 the layout script, the model and the datasheet and by running benches under
-conditions that no row names (R5 to R10).
+conditions that no row names (R5 to R10). The plan for the fail-safe and
+ISO 11898 modes was reviewed by hand arithmetic on the kit's resistor model,
+with no simulation (P1 to P5).
 The last column names the run that covers the case. A project row is a ``[[spec]]`` row of
 ``signoff/cusp_receiver.toml`` outside the locked limits.
 
@@ -181,8 +183,54 @@ The last column names the run that covers the case. A project row is a ``[[spec]
      - The core's layout script assigns met2 channel tracks and met3 risers
        by itself, about 150 lines that would serve any netlist.
      - minor
-     - It stays in the signed-off core. The other cells and the macro write
-       every wire out by net, and the core's wiring is to be written out by
-       net when the core is redrawn.
-     - Read in the layout scripts; listed in ``signoff/pending`` until the
-       core is redrawn.
+     - The core's script now draws from a track plan written out by net:
+       each net's met3 riser and its track in each channel, and the VSS
+       shield tracks. The script only checks the plan against the pins.
+     - Read in layout/cusp_core.py; DRC and LVS of cusp_core.
+   * - P1
+     - A lift leg from VDDA into one input node injects (VDDA - Vinp)/R, and
+       Vinp moves 0.08 V per volt of bus common mode. Sized at 3.3 V and mid
+       common mode, the fail-safe shift swung from -65 to -144 mV and the
+       ISO 11898 shift from +413 to +918 mV over -2 to +7 V, past the
+       fail-safe rising limit (-20 mV) and the ISO 11898 falling limit
+       (+500 mV).
+     - serious
+     - Each mode closes a matched pair: an up-leg from VDDA into one node
+       and an equal down-leg from the other node to VSS. The pair injects
+       (VDDA - Vinp + Vinn)/R, about VDDA/R at every common mode, and loads
+       both nodes alike.
+     - The mode threshold rows at VCM -2, 2.5 and 7 V at every corner.
+   * - P2
+     - A shift set by a resistor ratio moves 9.1% over VDDA 3.0 to 3.6 V, so
+       shift bands of -100 to -120 mV and +640 to +760 mV sat on or past its
+       ends.
+     - moderate
+     - The shift is budgeted per volt of VDDA: -33.3 and +212 mV/V within
+       3%, with the threshold rows as the check.
+     - Project rows failsafe_shift and iso11898_shift (model bench, from the
+       transistors' settled thresholds) and the mode threshold rows.
+   * - P3
+     - With FS and CAN both high each pin closed its own leg, the shifts
+       added to +590 mV, and the ISO 11898 falling threshold came to about
+       464 mV with a -50 mV mismatch sample.
+     - moderate
+     - FS is gated by CAN low, and both by EN, in the VCCD domain before
+       the level shifters, so CAN wins.
+     - Project rows both_modes_rising and both_modes_falling.
+   * - P4
+     - A 1.6 Mohm leg of the wide 6k unit is over 100 units, about
+       32,000 um2 with 2.5 pF, and an opened leg's stub would drain into its
+       node for microseconds after a mode change or a wake.
+     - serious
+     - Legs of the narrow tee-arm unit (w 0.35 um, about 59k, 9 fF): 27
+       units a fail-safe leg and 4.2 units an ISO 11898 leg (four in series
+       and five in parallel at the switch end).
+     - Project row mode_change; the delay rows in the standard mode.
+   * - P5
+     - Mismatch runs of two more modes at three common modes would add about
+       two CPU hours to CI.
+     - moderate
+     - The legs inject the same difference at every common mode, so the
+       modes' mismatch runs are at 2.5 V only, and the function bench runs
+       its sequencer in Icarus.
+     - CI wall time, printed at the end of .ci/run.

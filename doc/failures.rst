@@ -320,3 +320,36 @@ The first LEF of the macro had its origin at x = 1 um and a width of 238.6 um,
 because Magic took the outline of the drawn shapes and nothing but the core
 reached the left edge. The macro now carries a boundary shape over its full
 240 by 204 um.
+
+Function bench past its time-out
+--------------------------------
+
+In the CI run on commit 54c4154, made while other simulations shared the
+machine, five of the eight function runs had not finished after 30 minutes,
+so the function rows gave no value. Two causes added up. The sequencer's kit
+flip-flops need 0.2 ns steps, and ngspice in batch mode ran the whole
+transient a second time, because the deck had a .meas line and a run in its
+control block. The function bench now runs the sequencer's RTL in Icarus
+through d_cosim, with bridge edges taken from the kit cells' own edges at tt,
+steps of at most 2 ns, and a quit at the end of its control block. A run
+takes about a minute on the extracted macro, and its bit patterns and edges
+match the transistor sequencer's within 23 ps at tt (schematic). The idle-bus
+bench and the model fit's delay decks end with the same quit.
+
+ISO 11898 delay measured from the wrong crossing
+------------------------------------------------
+
+The first delay run in the ISO 11898 mode (delay bench, tt, schematic, A - B
+between 0 and 2 V) read 40.6 ns rising and 3.6 ns falling, where RO switched
+about 7 ns after each bus edge. The measure still triggered on A - B crossing
+0 V, which the 0 to 2 V drive only touches at its floor. The bench now
+triggers on the middle of its two levels, and read 6.1 and 9.1 ns.
+
+Bus pin shorted to a fail-safe leg
+----------------------------------
+
+The first LVS of the macro redrawn with the mode legs (macro configuration,
+private run) joined B to the fail-safe leg. The leg's met2 track in the core
+passes under the B head, and the macro's B pin ran straight down from the
+head to the bottom edge across it. Both bus pins now step 1.5 um left of the
+heads before running down.

@@ -18,7 +18,7 @@ PITCH = 0.7         # met2 tracks
 RISER_PITCH = 1.0   # met3 risers
 MARGIN = 1.2        # band edge to first track
 GAP = 3.0           # between items of a band
-PORTS = "A B OUT OUTB VCM ENH PDH VDDA VSS".split()
+PORTS = "A B OUT OUTB VCM ENH PDH FSH FSHB CANH CANHB VDDA VSS".split()
 
 # The network outputs carry millivolts at about 4.4k, so an edge coupled onto one of them comes
 # back as a false input step. They and the preamp outputs leave the shared channels and run in
@@ -114,7 +114,7 @@ def variants():
     return {
         "rin_rup": wide, "rg_tee": long_wide, "arms": resistor(0.35, 59.8, 11),
         "loads1": resistor(2.85, 51.4, 8), "loads2": resistor(2.85, 51.4, 14), "load_tail1": resistor(2.85, 17, 4), "load_tail2": resistor(2.85, 25, 4),
-        "replica": resistor(0.69, 48, 6),
+        "replica": resistor(0.69, 48, 6), "modes": resistor(0.35, 59.8, 74),
         "n_m12": transistor("n", 12, 1.5, 3), "n_m34": transistor("n", 4, 1, 2),
         "n_mirror": transistor("n", 5, 1, 1), "n_tail": transistor("n", 5, 1, 4), "n_hold": transistor("n", 1, 0.5, 1),
         "n_bazes": transistor("n", 5, 0.5, 1), "p_bazes": transistor("p", 5, 0.5, 2),
@@ -142,14 +142,25 @@ def bands(cells):
     # a dummy keeps the tee arms' stubs away from the input arms' stubs
     arms = [chain(["OUT", "fa1", "teea", "fa3", "INP"]), chain(["OUTB", "fb1", "teeb", "fb3", "INN"])]
     arms = interleave(arms[0][:3], arms[1][:3])[:-1] + interleave(arms[0][3:], arms[1][3:])
+
+    # mode legs, a side against b side
+    # each unit sits beside the other side's unit in the same place of its string, with the switch
+    # ends at the bottom and the input ends at the top
+    failsafe = [chain(["fsu", *(f"fsu{k}" for k in range(1, 27)), "INP"], False),
+                chain(["fsd", *(f"fsd{k}" for k in range(26, 0, -1)), "INN"], False)]
+    iso = [[("cd4", "cnd")] * 5 + chain(["cd4", "cd3", "cd2", "cd1", "INP"]),
+           [("cu4", "cnu")] * 5 + chain(["cu4", "cu3", "cu2", "cu1", "INN"])]
     network = [array(cells["rin_rup"], interleave(rin[0] + rup[0], rin[1] + rup[1])),
                array(cells["arms"], arms),
+               array(cells["modes"], interleave(failsafe[0] + iso[0], failsafe[1] + iso[1])),
                array(cells["rg_tee"], interleave(rg[0] + legs[0], rg[1] + legs[1]))]
 
     # preamp and comparator transistors
     transistors = [
         group("switches", "p", [("p_w4", ("upa", "PDH", "VDDA")), ("p_w2", ("rtop", "PDH", "VDDA")),
-                                ("p_w4", ("upb", "PDH", "VDDA"))], cells),
+                                ("p_w4", ("upb", "PDH", "VDDA")), ("p_w1", ("fsu", "FSHB", "VDDA")),
+                                ("p_w4", ("cnu", "CANHB", "VDDA"))], cells),
+        group("mode_switches", "n", [("n_w1", ("fsd", "FSH", "VSS")), ("n_w2", ("cnd", "CANH", "VSS"))], cells),
         group("tails", "n", [("n_hold", ("NBP", "PDH", "VSS")), ("n_mirror", ("NBP", "NBP", "VSS")),
                              ("n_tail", ("T1", "NBP", "VSS")), ("n_tail", ("T2", "NBP", "VSS"))], cells, flip=True),
         group("stage1", "n", pair("n_m12", "n", ("D1P", "INP", "T1"), ("D1N", "INN", "T1")), cells, flip=True),
@@ -208,6 +219,85 @@ def place(rows):
     return placed, straps
 
 
+# track plan
+#
+# A channel runs below (down) and above (up) each band, its track 0 next to the band. A net takes
+# the track given in each channel that it enters, and nets that share a track leave a gap between
+# them. A net in more than one channel climbs on one met3 riser at the x given and drops a via on
+# its track in each. The straps over array heads are not listed.
+CHANNELS = [(band, side) for band in range(3) for side in ("down", "up")]
+PLAN = """
+net      riser   network      transistors  loads
+                 down  up     down  up     down  up
+
+VSS      123.5   0     0      4     1      1     0
+VDDA     132.5   -     -      0     1      0     1
+A        -       1     -      -     -      -     -
+B        -       1     -      -     -      -     -
+VCM      -       1     -      -     -      -     -
+PDH      24.5    -     -      6     0      -     -
+ENH      -       -     -      -     3      -     -
+FSH      -       -     -      -     1      -     -
+FSHB     -       -     -      -     1      -     -
+CANH     -       -     -      -     1      -     -
+CANHB    -       -     -      -     1      -     -
+OUT      97.5    -     1      1     -      -     -
+OUTB     98.5    -     2      2     2      -     -
+
+upa      84.5    -     1      1     -      -     -
+upb      88.5    -     1      2     -      -     -
+teea     -       -     1      -     -      -     -
+teeb     -       -     2      -     -      -     -
+INP      -       -     6      -     -      -     -
+INN      -       -     8      -     -      -     -
+
+fsu      8.5     2     -      3     -      -     -
+fsd      16.5    1     -      5     -      -     -
+cnu      113.5   2     -      3     -      -     -
+cnd      114.5   1     -      5     -      -     -
+cu4      -       -     4      -     -      -     -
+cd4      -       -     3      -     -      -     -
+
+rtop     4.5     -     -      2     -      0     -
+NBP      25.5    -     -      7     2      0     -
+T1       -       -     -      -     2      -     -
+T2       -       -     -      -     3      -     -
+D1P      65.5    -     -      6     4      2     -
+D1N      68.5    -     -      7     5      2     -
+l3p      -       -     -      -     -      -     1
+l3n      -       -     -      -     -      -     2
+l10p     -       -     -      -     -      -     1
+l10n     -       -     -      -     -      -     2
+OUTP     -       -     -      -     8      -     -
+OUTN     -       -     -      -     10     -     -
+
+VB       166.5   -     -      5     1      -     -
+CO       177.5   -     -      6     4      -     -
+TN       -       -     -      3     -      -     -
+TP       -       -     -      7     -      -     -
+SN       -       -     -      8     -      -     -
+SP       -       -     -      4     -      -     -
+CI1      178.5   -     -      3     5      -     -
+CI2      180.5   -     -      8     6      -     -
+nb1      -       -     -      3     -      -     -
+no1      -       -     -      2     -      -     -
+"""
+
+# vss tracks below, between and above the quiet nets
+SHIELDS = {(0, "up"): (5, 7, 9), (1, "up"): (7, 9, 11)}
+
+
+def plan():
+    """{net: (x of its riser or None, {channel: track})} from the plan."""
+    nets = {}
+    for line in PLAN.strip().splitlines()[2:]:
+        if line.strip():
+            net, riser, *numbers = line.split()
+            nets[net] = (None if riser == "-" else float(riser),
+                         {key: int(number) for key, number in zip(CHANNELS, numbers) if number != "-"})
+    return nets
+
+
 def channel(band, side, net):
     """The channel that a pin's stub runs to: quiet nets from the band above drop to the band below."""
     if net in QUIET and side == "down":
@@ -215,81 +305,61 @@ def channel(band, side, net):
     return band, side
 
 
-def risers(placed):
-    """One met3 riser for each net that is in more than one channel, at a free slot near its pins.
+def tracks(placed):
+    """Each net's span on its track in each channel, the shields and the number of tracks a channel.
 
-    The slot is the one that adds the least track. Track in the channel of INP and INN counts three
-    times, because their many stubs cross it. Of equally short slots the one nearest the pins of
-    the net's sparsest channel wins.
+    A pin in a channel that the plan does not give its net is left open, and a plan that does not
+    fit the pins is reported but still drawn, so that LVS judges a planted fault.
     """
+    nets = plan()
+    risers = {net: riser for net, (riser, _) in nets.items() if riser is not None}
     channels = {}
     for band, (_, pins, _) in enumerate(placed):
         for x, _, net, side in pins:
-            channels.setdefault(net, {}).setdefault(channel(band, side, net), []).append(x)
-    every = [x for found in channels.values() for xs in found.values() for x in xs]
-    network = {key for net in ("INP", "INN") for key in channels.get(net, {})}
-    free = range(round(min(every) / RISER_PITCH) - 5, round(max(every) / RISER_PITCH) + 5)
-    slots, taken = {}, set()
-    for net in sorted(channels, key=lambda n: -sum(map(len, channels[n].values()))):
-        if len(channels[net]) < 2:
-            continue
-        found = channels[net]
-        sparsest = min(found.values(), key=len)
-        target = sum(sparsest) / len(sparsest)
-
-        def cost(slot):
-            x = slot * RISER_PITCH + RISER_PITCH / 2
-            length = sum((3 if key in network else 1) * (max(max(xs), x) - min(min(xs), x)) for key, xs in found.items())
-            return round(length, 2), abs(x - target), slot
-
-        slot = min((s for s in free if s not in taken), key=cost)
-        taken.add(slot)
-        slots[net] = slot * RISER_PITCH + RISER_PITCH / 2
-    return channels, slots
-
-
-def tracks(channels, slots):
-    """Track number of each net in each channel: nets whose spans do not meet share a track."""
-    spans = {}
-    for net, found in channels.items():
+            key = channel(band, side, net)
+            if key in nets.get(net, (None, {}))[1]:
+                channels.setdefault(net, {}).setdefault(key, []).append(x)
+            else:
+                print(f"warning: the plan gives {net} no track in channel {key}; its pin at x {x:.2f} is left open")
+    assigned = {}
+    for net, (riser, numbers) in nets.items():
+        found = channels.get(net, {})
+        if set(found) != set(numbers) or (riser is None) != (len(numbers) == 1):
+            print(f"warning: the plan gives {net} channels {sorted(numbers)} and riser {riser}; "
+                  f"its pins reach {sorted(found)}")
         for key, xs in found.items():
-            xs = xs + ([slots[net]] if net in slots else [])
-            spans.setdefault(key, []).append((min(xs) - 0.4, max(xs) + 0.4, net))
-    assigned, shields = {}, []
-    for key, found in spans.items():
-        ends = []
-        for left, right, net in sorted(found, key=lambda s: (s[0], s[1], s[2])):
-            if net in QUIET:
-                continue
-            free = next((n for n, end in enumerate(ends) if end + 0.6 < left), None)
-            if free is None:
-                free = len(ends)
-                ends.append(right)
-            ends[free] = right
-            assigned[key, net] = (free, left, right)
+            xs = xs + ([riser] if riser is not None else [])
+            assigned[key, net] = (numbers[key], min(xs) - 0.4, max(xs) + 0.4)
 
-        # quiet nets above the rest, with a VSS track below, between and above them
-        quiet = {net: (left, right) for left, right, net in found if net in QUIET}
-        if quiet:
-            # the shields join VSS at its riser
-            left = min(min(span[0] for span in quiet.values()) - 1.0, slots["VSS"] - 0.4)
-            right = max(max(span[1] for span in quiet.values()) + 1.0, slots["VSS"] + 0.4)
-            number = len(ends)
-            for net in (net for net in QUIET if net in quiet):
-                shields.append((key, number, left, right))
-                assigned[key, net] = (number + 1, *quiet[net])
-                number += 2
-            shields.append((key, number, left, right))
-    counts = {key: 1 + max((t for (k, _), (t, _, _) in assigned.items() if k == key), default=-1) for key in spans}
-    for key, number, _, _ in shields:
-        counts[key] = max(counts[key], number + 1)
-    return assigned, shields, counts
+    # the shields span the quiet nets and join vss at its riser
+    shields = []
+    for key, numbers in SHIELDS.items():
+        spans = [assigned[key, net][1:] for net in QUIET if (key, net) in assigned]
+        left = min(min(span[0] for span in spans) - 1.0, risers["VSS"] - 0.4)
+        right = max(max(span[1] for span in spans) + 1.0, risers["VSS"] + 0.4)
+        shields += [(key, number, left, right) for number in numbers]
+
+    taken = {}
+    for (key, net), (number, left, right) in assigned.items():
+        taken.setdefault((key, number), []).append((left, right, net))
+    for key, number, left, right in shields:
+        taken.setdefault((key, number), []).append((left, right, "shield"))
+    for (key, number), spans in taken.items():
+        spans.sort()
+        for (_, end, first), (start, _, second) in zip(spans, spans[1:]):
+            if start <= end + 0.6:
+                print(f"warning: {first} and {second} meet on track {number} of channel {key}")
+    slots = sorted(risers.values())
+    for a, b in zip(slots, slots[1:]):
+        if b - a < RISER_PITCH:
+            print(f"warning: the risers at x {a} and {b} are closer than their pitch")
+    counts = {key: 1 + max(number for (k, number) in taken if k == key) for key in {k for k, _ in taken}}
+    return channels, risers, assigned, shields, counts
 
 
 def draw(rows, top):
     placed, straps = place(rows)
-    channels, slots = risers(placed)
-    assigned, shields, counts = tracks(channels, slots)
+    channels, slots, assigned, shields, counts = tracks(placed)
 
     # band heights and track heights
     y, bottoms = 0.0, []
@@ -315,6 +385,8 @@ def draw(rows, top):
             top.add(gdstk.Reference(item.cell, (dx, snap(bottoms[band] - item.y0))))
         for x, py, net, side in pins:
             key = channel(band, side, net)
+            if (key, net) not in assigned:
+                continue
             number = assigned[key, net][0]
             if net == "VSS" and key in screens and any(abs(x - other) < 1.0 for other in quiet[key]):
                 number = screens[key]

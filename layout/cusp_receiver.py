@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 from pathlib import Path
 
 import gdstk
@@ -24,10 +25,15 @@ VIA2_CUT = 4.5
 
 # placement
 CORE = (1.0, 2.96)        # the core's bottom tracks 4 um above the macro's edge
-FOLLOWER = (203.0, 1.0)   # 4 um right of the core, its VCM plane level with the core's VCM track
-OUTPUT_Y = 181.0          # above the core and the supply bars between
+FOLLOWER_GAP = 4.0        # core to follower, whose VCM plane is level with the core's VCM track
+FOLLOWER_Y = 1.0
+BUS_STEP = 1.5            # A and B pins left of the core's heads
+OUTPUT_Y = 109.5          # in the core's empty top-right corner, 1.9 um above the comparator's tracks
+BIAS_Y = 125.0            # above the follower, its left pins just above the output cell
 STRAP = 3.0               # met4 strap width
-WIDTH, HEIGHT = 240.0, 204.0
+TRACK = 0.6               # pitch of the met2 channel above the core
+RISERS = 147.0            # first met3 riser to the channel, right of the core's loads
+WIDTH, HEIGHT = 302.7, 178.0
 
 
 def load(folder):
@@ -60,21 +66,43 @@ def ports(cell):
 
 
 class Placed:
-    """A cell placed at an offset, with its pads in the macro's coordinates."""
+    """A cell placed at an offset, or mirrored left to right in the same outline, with its pads in
+    the macro's coordinates."""
 
-    def __init__(self, top, cell, x, y):
-        top.add(gdstk.Reference(cell, (x, y)))
-        self.x0, self.y0 = x, y
-        (_, _), (self.x1, self.y1) = cell.bounding_box()
-        self.x1, self.y1 = x + self.x1, y + self.y1
-        self.pads = {net: [(metal, x0 + x, y0 + y, x1 + x, y1 + y) for metal, x0, y0, x1, y1 in boxes]
-                     for net, boxes in ports(cell).items()}
+    def __init__(self, top, cell, x, y, mirror=False):
+        (left, bottom), (right, upper) = cell.bounding_box()
+        self.cell, self.mirror = cell, mirror
+        self.origin = (x + left + right, y) if mirror else (x, y)
+        if mirror:
+            top.add(gdstk.Reference(cell, self.origin, rotation=math.pi, x_reflection=True))
+        else:
+            top.add(gdstk.Reference(cell, self.origin))
+        self.left, self.bottom = x + left, y + bottom
+        self.right, self.upper = x + right, y + upper
+        self.pads = {net: [self.place(b) for b in boxes] for net, boxes in ports(cell).items()}
+
+    def place(self, shape):
+        metal, x0, y0, x1, y1 = shape
+        ox, oy = self.origin
+        if self.mirror:
+            return metal, ox - x1, oy + y0, ox - x0, oy + y1
+        return metal, ox + x0, oy + y0, ox + x1, oy + y1
 
     def pad(self, net, edge=None):
         """The pad of net, or of several the one nearest the named edge (left, right, bottom, top)."""
         boxes = self.pads[net]
         pick = {"left": lambda b: b[1], "right": lambda b: -b[3], "bottom": lambda b: b[2], "top": lambda b: -b[4]}
         return min(boxes, key=pick[edge]) if edge else boxes[0]
+
+    def shape(self, layer, x, y):
+        """The largest of the cell's own shapes on layer under the point (x, y) of the macro."""
+        ox, oy = self.origin
+        inner = (ox - x if self.mirror else x - ox, y - oy)
+        under = [p.bounding_box() for p in self.cell.polygons if (p.layer, p.datatype) == layer and p.contain(inner)]
+        if not under:
+            raise SystemExit(f"{self.cell.name} has no {layer} shape at ({x}, {y})")
+        (x0, y0), (x1, y1) = max(under, key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+        return self.place((layer, x0, y0, x1, y1))
 
 
 def centre(pad):
@@ -114,14 +142,29 @@ def name(top, layer, net, x, y):
     top.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABELS[layer][0], texttype=LABELS[layer][1]))
 
 
+def route(top, layer, net, points, width):
+    """A wire of net, named at the middle of its first leg."""
+    wire(top, layer, points, width)
+    (x0, y0), (x1, y1) = points[:2]
+    name(top, layer, net, (x0 + x1) / 2, (y0 + y1) / 2)
+
+
 def draw(tops, top, points):
     core = Placed(top, tops["cusp_core"], *CORE)
-    follower = Placed(top, tops["cusp_follower"], *FOLLOWER)
-    output_x = snap(centre(core.pad("OUT"))[0] - centre(ports(tops["cusp_output"])["OUT"][0])[0])
-    output = Placed(top, tops["cusp_output"], output_x, OUTPUT_Y)
-    bias_pad = ports(tops["cusp_bias"])["ENH"]
-    bias_y = snap(centre(output.pad("ENH"))[1] - centre(min(bias_pad, key=lambda b: b[1]))[1])
-    bias = Placed(top, tops["cusp_bias"], FOLLOWER[0], bias_y)
+    follower = Placed(top, tops["cusp_follower"], snap(core.right + FOLLOWER_GAP), FOLLOWER_Y)
+    bias = Placed(top, tops["cusp_bias"], follower.left, BIAS_Y)
+
+    # the output cell is mirrored, so that OUTB's pad, then left of OUT's, sits over the end of the
+    # core's upper OUTB track, and the OUT wire, which comes from lower down, needs no crossing
+    riser = core.pad("OUTB")
+    outb_track = core.shape(M2, centre(riser)[0], riser[4] - 0.16)
+    riser = core.pad("OUT")
+    out_track = core.shape(M2, centre(riser)[0], riser[4] - 0.16)
+    outb_x = outb_track[3] - 0.2
+    cell = tops["cusp_output"]
+    (left, _), (right, _) = cell.bounding_box()
+    output_x = snap(outb_x - (left + right - centre(ports(cell)["OUTB"][0])[0]))
+    output = Placed(top, cell, output_x, OUTPUT_Y, mirror=True)
 
     def rail(cell, net):
         return [box4 for _, *box4 in cell.pads[net]]
@@ -140,47 +183,76 @@ def draw(tops, top, points):
         x += 2.0
     squares = (plane[1] - track_x0) / (bar_y1 - bar_y0)
     resistance = squares * SHEET[M3] + VIA2_CUT / cuts
+    name(top, M3, "VCM", (track_x0 + plane[1]) / 2, (bar_y0 + bar_y1) / 2)
 
-    # bus pins: the core's A and B heads run down to the macro's edge on met2
+    # bus pins: the core's A and B heads step left and run down to the macro's edge on met2. The
+    # step keeps B off the fail-safe leg's track, which passes under its head; A steps alike, so
+    # that the two pins load the bus the same
     for net in ("A", "B"):
         _, x0, y0, x1, y1 = core.pad(net)
-        pin(top, M2, net, x0, 0, x1, y1)
+        wire(top, M2, [(x0 - BUS_STEP, (y0 + y1) / 2), (x1, (y0 + y1) / 2)], y1 - y0)
+        pin(top, M2, net, x0 - BUS_STEP, 0, x1 - BUS_STEP, y1)
 
-    # out and outb: met4 from the core's risers up to the output cell's pads, which keep the core's
-    # order. out runs 1.5 um further left, away from outb and the VSS strap, to keep its load low
-    out_x, _ = centre(core.pad("OUT"))
-    outb_x, _ = centre(core.pad("OUTB"))
-    out_top = core.pad("OUT")[4] - 1.0
-    outb_top = core.pad("OUTB")[4] - 0.5
-    pad_out, pad_outb = centre(output.pad("OUT")), centre(output.pad("OUTB"))
-    aside, turn = out_x - 1.5, OUTPUT_Y - 3.0
-    via(top, out_x, out_top, M3, M4, 0.4)
-    wire(top, M4, [(out_x, out_top), (aside, out_top), (aside, turn), (pad_out[0], turn), pad_out], 0.3)
-    via(top, *pad_out, M3, M4, 0.4)
-    via(top, outb_x, outb_top, M3, M4, 0.4)
-    wire(top, M4, [(outb_x, outb_top), (outb_x, turn), (pad_outb[0], turn), pad_outb], 0.3)
-    via(top, *pad_outb, M3, M4, 0.4)
+    # out and outb: met3 straight up from the ends of their core tracks into the output's pads,
+    # clear of the quiet nets
+    outb_y = (outb_track[2] + outb_track[4]) / 2
+    via(top, outb_x, outb_y, M2, M3, 0.2)
+    route(top, M3, "OUTB", [(outb_x, outb_y), (outb_x, output.bottom + 0.5)], 0.3)
+    out_x, _ = centre(output.pad("OUT"))
+    out_y = (out_track[2] + out_track[4]) / 2
+    route(top, M2, "OUT", [(out_track[3] - 0.2, out_y), (out_x, out_y)], out_track[4] - out_track[2])
+    via(top, out_x, out_y, M2, M3, 0.2)
+    route(top, M3, "OUT", [(out_x, out_y), (out_x, output.bottom + 0.5)], 0.3)
 
-    # enh: bias to the output cell on met3 along the output's bottom edge, and down on met4 to
-    # the core's met2 track
-    enh_bias = bias.pad("ENH", "left")
-    enh_y = centre(output.pad("ENH"))[1]
-    wire(top, M3, [(centre(output.pad("ENH"))[0], enh_y), (enh_bias[1] + 0.5, enh_y)], 0.5)
-    _, x0, y0, x1, y1 = core.pad("ENH")
-    enh_x = x0 + 2.5
-    via(top, enh_x, (y0 + y1) / 2, M2, M4, 0.6)
-    wire(top, M4, [(enh_x, (y0 + y1) / 2), (enh_x, enh_y)], 0.4)
-    via(top, enh_x, enh_y, M3, M4, 0.5)
+    def leave(net):
+        """A left pin of the bias, brought out on met3 to a via down to met2 beside the cell."""
+        _, x0, y0, x1, y1 = bias.pad(net, "left")
+        y = snap((y0 + y1) / 2)
+        route(top, M3, net, [(x0 + 0.5, y), (x0 - 1.0, y)], 0.5)
+        via(top, x0 - 1.0, y, M2, M3, 0.5)
+        return x0 - 1.0, y
 
-    # pdh: bias to the core's riser, on met3 under the output cell and met4 down
-    pdh_bias = bias.pad("PDH", "left")
-    pdh_y = centre(pdh_bias)[1]
-    pdh_x, _ = centre(core.pad("PDH"))
-    pdh_top = core.pad("PDH")[4] - 0.5
-    wire(top, M3, [(pdh_x, pdh_y), (pdh_bias[1] + 0.5, pdh_y)], 0.5)
-    via(top, pdh_x, pdh_top, M3, M4, 0.4)
-    wire(top, M4, [(pdh_x, pdh_top), (pdh_x, pdh_y)], 0.4)
-    via(top, pdh_x, pdh_y, M3, M4, 0.5)
+    # enh: bias to the output's pad, on met2 over the output and met3 down its left side, and on
+    # to the core's track, dropping where the comparator's tracks don't run
+    enh_track = core.pad("ENH")
+    enh_pad = centre(output.pad("ENH"))
+    drop_x = enh_track[1] + 2.5
+    drop_y = (enh_track[2] + enh_track[4]) / 2
+    under = output.bottom - 0.9
+    aside = output.left - 2.0
+    start = leave("ENH")
+    route(top, M2, "ENH", [start, (aside, start[1])], 0.3)
+    via(top, aside, start[1], M2, M3, 0.2)
+    route(top, M3, "ENH", [(aside, start[1]), (aside, under)], 0.3)
+    route(top, M3, "ENH", [(enh_pad[0], output.bottom + 0.45), (enh_pad[0], under), (drop_x, under), (drop_x, drop_y)], 0.3)
+    via(top, drop_x, drop_y, M2, M3, 0.2)
+    if start[1] - 0.15 < output.upper + 1.0:
+        raise SystemExit("the bias's left pins run into the output cell; raise BIAS_Y")
+
+    # pdh and the mode nets: met2 left from the bias under the output's pins, met3 up past the
+    # core's top, a channel of met2 tracks over the loads, and met3 drops onto the core's pads. The
+    # pdh drop steps left off the core's riser to keep clear of the preamp's tail bias beside it
+    pdh = core.pad("PDH")
+    pdh_y = pdh[4] - 0.2
+    pdh_x = pdh[1] - 2.0
+    route(top, M3, "PDH", [(centre(pdh)[0], pdh_y), (pdh_x, pdh_y)], 0.3)
+    drops = {"PDH": (pdh_x, pdh_y)}
+    for net in ("CANH", "FSH", "CANHB", "FSHB"):
+        drops[net] = centre(core.pad(net))
+    channel = snap(core.upper + 0.365)
+    for k, (net, (x, y)) in enumerate(drops.items()):
+        track_y = channel + k * TRACK
+        up = RISERS + k * 1.0
+        start = leave(net)
+        route(top, M2, net, [start, (up, start[1])], 0.3)
+        via(top, up, start[1], M2, M3, 0.2)
+        route(top, M3, net, [(up, start[1]), (up, track_y)], 0.3)
+        via(top, up, track_y, M2, M3, 0.2)
+        route(top, M2, net, [(up, track_y), (x, track_y)], 0.3)
+        via(top, x, track_y, M2, M3, 0.2)
+        route(top, M3, net, [(x, track_y), (x, y)], 0.3)
+        if net != "PDH":
+            via(top, x, y, M2, M3, 0.2)
 
     # bias to follower: met3 down from the bias, met2 across, met3 down to the follower's top edge,
     # each net on its own met2 level so that the crossing order of the two rows of pads is free
@@ -189,64 +261,53 @@ def draw(tops, top, points):
         upper, lower = bias.pad(net, "bottom"), follower.pad(net, "top")
         upper = (centre(upper)[0], upper[2] + width / 2)
         lower = (centre(lower)[0], lower[4] - width / 2)
-        across = 150.0 - 5.0 * level
-        wire(top, M3, [upper, (upper[0], across)], width)
-        wire(top, M2, [(upper[0], across), (lower[0], across)], width)
-        wire(top, M3, [(lower[0], across), lower], width)
+        across = bias.bottom - 20.0 - 5.0 * level
+        route(top, M3, net, [upper, (upper[0], across)], width)
+        route(top, M2, net, [(upper[0], across), (lower[0], across)], width)
+        route(top, M3, net, [(lower[0], across), lower], width)
         via(top, upper[0], across, M2, M3, width)
         via(top, lower[0], across, M2, M3, width)
 
     # names for the probed nets
     for net, probe in PROBED.items():
         layer, x, y = points[net]
-        name(top, {"met2": M2, "met3": M3}[layer], probe, x + core.x0, y + core.y0)
-    name(top, M4, "OUT", aside, (out_top + turn) / 2)
-    name(top, M4, "OUTB", outb_x, (outb_top + turn) / 2)
-    name(top, M3, "VCM", (track_x0 + plane[1]) / 2, (bar_y0 + bar_y1) / 2)
-    name(top, M3, "ENH", (enh_x + enh_bias[1]) / 2, enh_y)
-    name(top, M3, "PDH", (pdh_x + pdh_bias[1]) / 2, pdh_y)
-    name(top, M4, "ENH", enh_x, (y0 + y1) / 2 + 5.0)
-    name(top, M4, "PDH", pdh_x, pdh_top + 5.0)
+        name(top, {"met2": M2, "met3": M3}[layer], probe, x + core.origin[0], y + core.origin[1])
 
     # pins on the top edge
-    for cell, net in ((output, "RO"), (output, "HOLD"), (bias, "EN"), (bias, "IBIAS")):
+    for cell, net in ((output, "RO"), (output, "HOLD"), (bias, "IBIAS"), (bias, "EN"), (bias, "FS"), (bias, "CAN")):
         _, x0, y0, x1, y1 = cell.pad(net, "top")
         pin(top, M3, net, x0, y0, x1, HEIGHT)
 
-    # supply bars from the bias rails left to the straps over the core and the output
-    vss = rail(bias, "VSS")[0]
-    vdda = rail(bias, "VDDA")[0]
-    vccd = rail(bias, "VCCD")[0]
-    output_vccd = rail(output, "VCCD")[0]
+    # straps: over the core's VSS and VDDA risers, and down the follower and bias column. The
+    # output's rails reach the column on met3 bars, so that no strap runs over the network's
+    # outputs at the core's right end
+    riser_vss = core.pad("VSS")
+    vss_x = centre(riser_vss)[0] - STRAP / 2
+    strap(top, "VSS", vss_x, [(riser_vss[1], riser_vss[2] + 0.5, riser_vss[3], riser_vss[4] - 0.5)])
+    riser = core.pad("VDDA")
+    vdda_x = centre(riser)[0] - STRAP / 2
+    strap(top, "VDDA", vdda_x, [(riser[1], riser[2] + 0.5, riser[3], riser[4] - 0.5)])
 
-    # straps: over the core's VSS and VDDA risers, beside the output cell, and down the left of
-    # the follower and bias column. The VSS strap keeps 0.5 um clear of the out and outb met4;
-    # where the core's VSS riser lies between them, the strap passes to their right and a tab
-    # below their vias reaches the riser
-    riser = core.pad("VSS")
-    clear = max(out_x, outb_x, pad_out[0], pad_outb[0]) + 0.2 + 0.5
-    vss_x = max(centre(riser)[0] - 0.3, clear)
-    riser_top = riser[4] - 0.5
-    if vss_x > riser[1] - 0.1:
-        riser_top = min(out_top, outb_top) - 1.0
-        box(top, M4, riser[1] - 0.1, riser[2] + 0.5, vss_x + 0.5, riser_top)
-    vdda_x = centre(core.pad("VDDA"))[0] - STRAP / 2
-    vccd_x = output.x1 + 0.5
-    box(top, M3, vss_x, vss[1], vss[0] + 0.5, vss[3])
-    box(top, M3, vdda_x, vdda[1], vdda[0] + 0.5, vdda[3])
-    box(top, M3, vccd_x, vccd[1], vccd[0] + 0.5, vccd[3])
-    box(top, M3, output_vccd[2] - 0.5, output_vccd[1], vccd_x + STRAP, output_vccd[3])
+    # the core's supplies meet the column on met3 bars from the follower's lower rails, over the
+    # network's resistor bodies, where the core has no met3: VSS ends on the core's riser and
+    # VDDA, whose riser stops higher up, under its strap
+    for net, x in (("VSS", riser_vss[1]), ("VDDA", vdda_x)):
+        x0, y0, x1, y1 = min(rail(follower, net), key=lambda b: b[1])
+        middle = (y0 + y1) / 2
+        box(top, M3, x, middle - 1.0, x0 + 0.5, middle + 1.0)
+        name(top, M3, net, (x + x0) / 2, middle)
+    vias(top, vdda_x, middle - 1.0, vdda_x + STRAP, middle + 1.0, M3, M4)
 
-    vias(top, riser[1], riser[2] + 0.5, riser[3], riser_top, M3, M4)
-    strap(top, "VSS", vss_x, [(vss_x, vss[1], vss_x + STRAP, vss[3])] + rail(output, "VSS"))
-    _, x0, y0, x1, y1 = core.pad("VDDA")
-    strap(top, "VDDA", vdda_x, [(x0, y0 + 0.5, x1, y1 - 0.5), (vdda_x, vdda[1], vdda_x + STRAP, vdda[3])])
-    strap(top, "VCCD", vccd_x, [(vccd_x, vccd[1], vccd_x + STRAP, vccd[3]),
-                                (vccd_x, output_vccd[1], vccd_x + STRAP, output_vccd[3])])
-    column = FOLLOWER[0] + 1.5
-    strap(top, "VSS", column, rail(follower, "VSS") + rail(bias, "VSS"))
+    column = follower.left + 1.5
+    bars = {}
+    for net, x in (("VSS", column), ("VCCD", column + 2 * (STRAP + 0.5))):
+        x0, y0, x1, y1 = rail(output, net)[0]
+        bars[net] = (x1 - 0.5, y0, x + STRAP, y1)
+        box(top, M3, *bars[net])
+        name(top, M3, net, (x1 + x) / 2, (y0 + y1) / 2)
+    strap(top, "VSS", column, rail(follower, "VSS") + rail(bias, "VSS") + [bars["VSS"]])
     strap(top, "VDDA", column + STRAP + 0.5, rail(follower, "VDDA") + rail(bias, "VDDA"))
-    strap(top, "VCCD", column + 2 * (STRAP + 0.5), rail(bias, "VCCD"))
+    strap(top, "VCCD", column + 2 * (STRAP + 0.5), rail(bias, "VCCD") + [bars["VCCD"]])
     return resistance
 
 
@@ -275,7 +336,8 @@ def main():
     points = json.loads((Path(args.cells) / "cusp_core.nets.json").read_text())
     top = gdstk.Cell("cusp_receiver")
     resistance = draw(tops, top, points)
-    separate(top, M4)
+    for layer in (M2, M3, M4):
+        separate(top, layer)
     box(top, BOUNDARY, 0, 0, WIDTH, HEIGHT)
     (x0, y0), (x1, y1) = top.bounding_box()
     if x0 < 0 or y0 < 0 or x1 > WIDTH or y1 > HEIGHT:

@@ -1,8 +1,8 @@
 `include "disciplines.vams"
 
-module cusp_receiver_model(a, b, ro, en, hold, vdda, vccd, vss);
-    inout a, b, ro, en, hold, vdda, vccd, vss;
-    electrical a, b, ro, en, hold, vdda, vccd, vss;
+module cusp_receiver_model(a, b, ro, en, fs, can, hold, vdda, vccd, vss);
+    inout a, b, ro, en, fs, can, hold, vdda, vccd, vss;
+    electrical a, b, ro, en, fs, can, hold, vdda, vccd, vss;
 
     // states: volts on a one-ohm, tau-farad node
     // defaults: the model bench's fit at tt on the extracted core
@@ -16,6 +16,10 @@ module cusp_receiver_model(a, b, ro, en, hold, vdda, vccd, vss);
     parameter real v_bus_open = 1.95;
     parameter real k_feedback = 0.00057 from [0:1);
     parameter real tau_network = 5.2e-9 from (0:inf);
+
+    // mode legs, as the bus-referred threshold's move per volt of vdda
+    parameter real shift_failsafe = -0.0333;
+    parameter real shift_iso = 0.212;
 
     // preamp, two resistively loaded pairs
     parameter real offset = 0;
@@ -48,7 +52,7 @@ module cusp_receiver_model(a, b, ro, en, hold, vdda, vccd, vss);
     endfunction
 
     real vdd, vcm, input_a, input_b, decision, swing;
-    real enabled, held, live, level;
+    real enabled, held, live, level, failsafe, iso;
 
     analog begin
         vdd = V(vdda, vss);
@@ -59,11 +63,17 @@ module cusp_receiver_model(a, b, ro, en, hold, vdda, vccd, vss);
         I(a, vss) <+ (V(a, vss) - v_bus_open) / r_bus;
         I(b, vss) <+ (V(b, vss) - v_bus_open) / r_bus;
 
-        // network: attenuation, common-mode path and hysteresis feedback
+        // enable, and the mode pins decoded as in the bias block: can wins, both need en
+        enabled = 0.5 + 0.5 * squash((V(en, vss) - V(vccd, vss) / 2) / v_logic_edge);
+        iso = enabled * (0.5 + 0.5 * squash((V(can, vss) - V(vccd, vss) / 2) / v_logic_edge));
+        failsafe = (enabled - iso) * (0.5 + 0.5 * squash((V(fs, vss) - V(vccd, vss) / 2) / v_logic_edge));
+
+        // network: attenuation, common-mode path, hysteresis feedback and the mode legs
         decision = squash(gain_inverters * V(comparator) / swing);
         input_a = k_a * (V(a, vss) - vcm);
         input_b = k_b * (V(b, vss) - vcm);
-        I(network) <+ V(network) - (input_a - input_b + k_feedback * vdd * decision);
+        I(network) <+ V(network) - (input_a - input_b + k_feedback * vdd * decision
+                                    - 0.5 * (k_a + k_b) * vdd * (failsafe * shift_failsafe + iso * shift_iso));
         I(network) <+ ddt(tau_network * V(network));
 
         // preamp
@@ -81,7 +91,6 @@ module cusp_receiver_model(a, b, ro, en, hold, vdda, vccd, vss);
         I(shifter) <+ ddt(tau_output * V(shifter));
 
         // bias settles after en
-        enabled = 0.5 + 0.5 * squash((V(en, vss) - V(vccd, vss) / 2) / v_logic_edge);
         I(bias) <+ V(bias) - enabled;
         I(bias) <+ ddt(tau_bias * V(bias));
         I(vdda, vss) <+ i_active * V(bias);

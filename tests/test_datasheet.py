@@ -51,3 +51,43 @@ def test_missing_run_fails(tmp_path):
     with pytest.raises(DatasheetError):
         datasheet.main(["--run", str(tmp_path), "--label", "none", "--plots", str(tmp_path / "p"),
                         "--table", str(tmp_path / "t.rst")])
+
+
+def test_mode_table_takes_the_worst_of_each_corner():
+    values = datasheet.read_values(CASES / "values_modes.csv")
+    text = datasheet.mode_table(values, "failsafe", "test run")
+    lines = text.splitlines()
+    rising = lines[lines.index("   * - Rising threshold") + 1:lines.index("   * - Rising threshold") + 8]
+    assert rising[0] == "     - -84"
+    assert rising[1] == "     - -80"
+    assert rising[2] == "     - -70"
+    assert rising[3] == "     - -95"
+    assert rising[4] == "     - -110 to -60"
+    falling = lines[lines.index("   * - Falling threshold") + 1]
+    assert falling == "     - -140"
+
+
+def test_mode_table_in_either_order():
+    values = datasheet.read_values(CASES / "values_modes.csv")
+    assert datasheet.mode_table(values[::-1], "failsafe", "x") == datasheet.mode_table(values, "failsafe", "x")
+
+
+def test_mode_table_needs_every_row():
+    values = datasheet.read_values(CASES / "values_modes.csv")
+    with pytest.raises(DatasheetError):
+        datasheet.mode_table(values, "iso11898", "x")
+    with pytest.raises(DatasheetError):
+        datasheet.mode_table([v for v in values if v[0] != "failsafe_hysteresis"], "failsafe", "x")
+
+
+def test_delay_curve_takes_the_slower_common_mode():
+    values = datasheet.read_values(CASES / "values_amplitude.csv")
+    with pytest.raises(DatasheetError):
+        datasheet.delay_curve(values)
+    complete = values + [("delay", f"{corner} amplitude={a:g} rate_mbps=25 vcm=-2", 5.0, "ns")
+                         for corner in ("ss_cold", "ss_hot", "ff_hot") for a in datasheet.AMPLITUDES]
+    curve = datasheet.delay_curve(complete)
+    assert curve["tt"][0] == (0.2, 11.0)
+    assert curve["tt"][1] == (0.3, 9.0)
+    assert curve["tt"][-1] == (1.5, 7.2)
+    assert datasheet.delay_curve(complete[::-1]) == curve

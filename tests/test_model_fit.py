@@ -224,4 +224,39 @@ def test_missing_header_fails(tmp_path):
     netlist.write_text("* empty\n")
     with pytest.raises(FitError):
         model_fit.main(["--header", str(tmp_path / "absent.spice"), "--netlist", str(netlist),
-                        "--dir", str(tmp_path / "run"), "--vccd", "1.8"])
+                        "--dir", str(tmp_path / "run"), "--vccd", "1.8", "--vdd", "3.3"])
+
+
+def test_mode_shifts_known_answer():
+    transistor = {"standard": (0.024, -0.022), "failsafe": (-0.086, -0.132), "iso11898": (0.721, 0.675)}
+    shifts = model_fit.mode_shifts(transistor, 3.3)
+    assert shifts["failsafe"] == pytest.approx(-0.110 / 3.3)
+    assert shifts["iso11898"] == pytest.approx(0.697 / 3.3)
+
+
+def test_mode_shifts_refer_to_the_standard_mode():
+    shifts = model_fit.mode_shifts({"standard": (0.1, 0.06), "failsafe": (0.0, -0.04)}, 2.0)
+    assert shifts["failsafe"] == pytest.approx(-0.05)
+
+
+def test_mode_shifts_without_the_standard_mode_fail():
+    with pytest.raises(FitError):
+        model_fit.mode_shifts({"failsafe": (-0.086, -0.132)}, 3.3)
+
+
+def test_threshold_error_worst_in_either_order():
+    transistor = {"standard": (0.024, -0.022), "failsafe": (-0.086, -0.132)}
+    first = {"standard": (0.027, -0.022), "failsafe": (-0.086, -0.125)}
+    second = {"standard": (0.031, -0.022), "failsafe": (-0.086, -0.129)}
+    assert model_fit.threshold_error(transistor, first) == pytest.approx(0.007)
+    assert model_fit.threshold_error(transistor, second) == pytest.approx(0.007)
+
+
+def test_threshold_error_sees_a_swapped_edge():
+    transistor = {"iso11898": (0.721, 0.675)}
+    assert model_fit.threshold_error(transistor, {"iso11898": (0.675, 0.721)}) == pytest.approx(0.046)
+
+
+def test_threshold_error_mismatched_modes_fail():
+    with pytest.raises(FitError):
+        model_fit.threshold_error({"standard": (0.02, -0.02)}, {"failsafe": (-0.09, -0.13)})

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Fit the receiver's Verilog-A model from block simulations at one corner and
-compare its propagation delay with the transistors' on the delay bench's drive."""
+compare its propagation delay with the transistors' on the delay bench's drive,
+and its thresholds with the transistors' settled thresholds in each mode."""
 
 import argparse
 import math
@@ -42,6 +43,8 @@ OP_TAGS = ("balanced", "common -2", "common 7", "difference 0.5", "difference -0
            "difference 1.5", "difference -1.5", "feedback high", "feedback low")
 # steepness of the decision after the comparator, two inverters and a nor
 GAIN_INVERTERS = 50.0
+# mode: (fs, can) pin levels
+MODES = {"standard": (0, 0), "failsafe": (1, 0), "iso11898": (0, 1)}
 # the step's edges, rising at 10 ns and falling at 50 ns
 EDGE_STARTS = (5e-9, 45e-9)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -382,7 +385,8 @@ def square_deck(title, head, dut, vcm, record):
             f".param vcm={vcm} rate_mbps=25\n.param bit={{1u/rate_mbps}} tstart=1.5u\n"
             + includes(BENCH / "bus_square.inc") + dut
             + ".tran 0.1n {tstart+6*bit}\n.save v(ab) v(ro)\n"
-            f".control\nrun\nwrdata {record} v(ab) v(ro)\n.endc\n.end\n")
+            # quit, or batch mode runs a deck with .meas lines a second time
+            f".control\nrun\nwrdata {record} v(ab) v(ro)\nquit\n.endc\n.end\n")
 
 
 def step_deck(head, card):
@@ -392,18 +396,48 @@ def step_deck(head, card):
             "Vdata data 0 pwl(0 -1 10n -1 12n 1 50n 1 52n -1)\n"
             "Ba a_src 0 v=2.5+0.75*v(data)\nBb b_src 0 v=2.5-0.75*v(data)\n"
             "Ra a_src a 50\nRb b_src b 50\n"
-            "Nrx a b ro en hold vdda vccd 0 rx\nXload ro vccd 0 bench_load\n"
+            "Nrx a b ro en 0 0 hold vdda vccd 0 rx\nXload ro vccd 0 bench_load\n"
             ".control\ntran 5p 90n\nwrdata step_model.txt v(ro)\n.endc\n.end\n")
 
 
-def ramp_deck(head, card):
-    # 250 mV each way over 20 us, so the model's delay moves a threshold by 0.3 mV
+def ramp_deck(head, card, mode="standard", center=0.0):
+    # 250 mV each way about center over 20 us, so the model's delay moves a threshold by 0.3 mV
+    fs, can = MODES[mode]
     return ("cusp-receiver model thresholds, slow triangle\n" + head + card
             + "Vdda vdda 0 {vdd}\nVccd vccd 0 {vccd}\nVen en 0 {vccd}\nVhold hold 0 0\n"
-            "Vdiff diff 0 pwl(0 -250m 1u -250m 21u 250m 41u -250m)\n"
+            f"Vfs fs 0 {{{fs}*vccd}}\nVcan can 0 {{{can}*vccd}}\n"
+            f"Vdiff diff 0 pwl(0 {center - 0.25:g} 1u {center - 0.25:g} 21u {center + 0.25:g} 41u {center - 0.25:g})\n"
             "Ba a 0 v=2.5+v(diff)/2\nBb b 0 v=2.5-v(diff)/2\n"
-            "Nrx a b ro en hold vdda vccd 0 rx\n"
-            ".control\ntran 5n 41u\nwrdata ramp.txt v(diff) v(ro)\n.endc\n.end\n")
+            "Nrx a b ro en fs can hold vdda vccd 0 rx\n"
+            f".control\ntran 5n 41u\nwrdata ramp_{mode}.txt v(diff) v(ro)\n.endc\n.end\n")
+
+
+def settled_deck(head, probes, mode):
+    """The threshold bench's settled sweep on the transistors at 2.5 V common mode, in one mode."""
+    fs, can = MODES[mode]
+    return (f"cusp-receiver settled thresholds, {mode}\n" + head
+            + f".param vcm=2.5 fs={fs} can={can}\n" + includes(BENCH / "sweep.inc")
+            + "Xdut a b ro en fs can hold ibias vdda vccd 0 cusp_receiver\nXload ro vccd 0 bench_load\n"
+            "Bdecide decide 0 v=v(ro)/v(vccd)\n"
+            f"Bnet dnet 0 v=v({probes['inp']})-v({probes['inn']})\n"
+            ".save v(ab) v(diff) v(decide) v(dnet)\n"
+            ".control\nset temperatures = ( 999 )\n.endc\n"
+            + includes(BENCH / "settled.inc") + ".end\n")
+
+
+def mode_shifts(transistor, vdd):
+    """Each mode's move of the thresholds' middle from the standard mode's, per volt of vdda."""
+    if "standard" not in transistor:
+        raise FitError("no standard-mode thresholds to refer the modes to")
+    middle = {mode: (rise + fall) / 2 for mode, (rise, fall) in transistor.items()}
+    return {mode: (middle[mode] - middle["standard"]) / vdd for mode in transistor if mode != "standard"}
+
+
+def threshold_error(transistor, model):
+    """Largest difference between the model's and the transistors' thresholds over modes and edges."""
+    if set(transistor) != set(model) or not transistor:
+        raise FitError("transistor and model modes differ")
+    return max(abs(m - t) for mode in transistor for m, t in zip(model[mode], transistor[mode]))
 
 
 def prepare(folder, header, netlist):
@@ -442,6 +476,7 @@ def main(argv=None):
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--dir", required=True)
     parser.add_argument("--vccd", type=float, required=True)
+    parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--vcm", type=float, nargs="+", default=[-2.0, 7.0])
     args = parser.parse_args(argv)
 
@@ -454,12 +489,12 @@ def main(argv=None):
     for vcm in args.vcm:
         key = f"vcm {vcm:g}"
         dut = ("Vref vref 0 {vdd}\nXiref ibias vref 0 bench_iref\n"
-               "Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver\n")
+               "Xdut a b ro en fs can hold ibias vdda vccd 0 cusp_receiver\n")
         output = run_ngspice(square_deck("cusp-receiver delay, transistors", cells, dut, vcm,
                                          f"square_transistors_{vcm:g}.txt"),
                              f"delay_transistors_{vcm:g}", folder)
         transistor[key] = read_measures(output, ("tplh", "tphl"))
-        dut = card + "Nrx a b ro en hold vdda vccd 0 rx\n"
+        dut = card + "Nrx a b ro en fs can hold vdda vccd 0 rx\n"
         output = run_ngspice(square_deck("cusp-receiver delay, model", cells, dut, vcm,
                                          f"square_model_{vcm:g}.txt"),
                              f"delay_model_{vcm:g}", folder)
@@ -472,10 +507,25 @@ def main(argv=None):
     time, (ro,) = read_columns(folder / "step_model.txt", 1)
     model_edge = edge_time(time, ro, 0.0, args.vccd)
 
-    # the model's own thresholds
-    run_ngspice(ramp_deck(includes(args.header), card), "ramp_model", folder)
-    time, (difference, ro) = read_columns(folder / "ramp.txt", 2)
-    rising, falling = thresholds(time, difference, ro, args.vccd)
+    # settled thresholds of the transistors in each mode, and the modes' shifts fitted from them
+    flavour, probes = probe_lines(args.netlist)
+    transistor_thresholds = {}
+    for mode in MODES:
+        output = run_ngspice(settled_deck(cells, PROBES[flavour], mode), f"settled_{mode}", folder)
+        found = read_measures(output, ("vth_rise_mv", "vth_fall_mv"))
+        transistor_thresholds[mode] = (found["vth_rise_mv"] / 1e3, found["vth_fall_mv"] / 1e3)
+    shifts = mode_shifts(transistor_thresholds, args.vdd)
+    card = card.rstrip("\n") + f" shift_failsafe={shifts['failsafe']:.6g} shift_iso={shifts['iso11898']:.6g}\n"
+    (folder / "model_card.spice").write_text(f"* fitted on the {flavour} core\n" + card)
+
+    # the model's own thresholds in each mode
+    model_thresholds = {}
+    for mode in MODES:
+        rise, fall = transistor_thresholds[mode]
+        run_ngspice(ramp_deck(includes(args.header), card, mode, round((rise + fall) / 2, 3)), f"ramp_{mode}", folder)
+        time, (difference, ro) = read_columns(folder / f"ramp_{mode}.txt", 2)
+        model_thresholds[mode] = thresholds(time, difference, ro, args.vccd)
+    rising, falling = model_thresholds["standard"]
 
     with open(folder / "model_delays.txt", "w") as record:
         for key in transistor:
@@ -488,6 +538,13 @@ def main(argv=None):
     print(f"transistor_edge_ns = {transistor_edge * 1e9:.4f}")
     print(f"model_hysteresis_mv = {(rising - falling) * 1e3:.2f}")
     print(f"model_offset_mv = {(rising + falling) / 2 * 1e3:.2f}")
+    for mode in MODES:
+        for edge, transistor_value, model_value in zip(("rise", "fall"), transistor_thresholds[mode], model_thresholds[mode]):
+            print(f"{mode}_{edge}_transistors_mv = {transistor_value * 1e3:.2f}")
+            print(f"{mode}_{edge}_model_mv = {model_value * 1e3:.2f}")
+    print(f"failsafe_shift_mv_per_v = {shifts['failsafe'] * 1e3:.3f}")
+    print(f"iso11898_shift_mv_per_v = {shifts['iso11898'] * 1e3:.3f}")
+    print(f"mode_threshold_error_mv = {threshold_error(transistor_thresholds, model_thresholds) * 1e3:.2f}")
     return 0
 
 

@@ -25,7 +25,7 @@ def prbs_deck(head, card, pattern_file, vcm, amplitude, stop_ns, record):
             + includes(pattern_file)
             + "Ba a_src 0 v={vcm}+{swing}*v(data)\nBb b_src 0 v={vcm}-{swing}*v(data)\n"
             "Ra a_src a 50\nRb b_src b 50\nBprobe ab 0 v=v(a)-v(b)\n"
-            "Nrx a b ro en hold vdda vccd 0 rx\nXload ro vccd 0 bench_load\n"
+            "Nrx a b ro en fs can hold vdda vccd 0 rx\nXload ro vccd 0 bench_load\n"
             f".control\ntran 0.1n {stop_ns:.0f}n\nwrdata {record} v(ab) v(ro)\n.endc\n.end\n")
 
 

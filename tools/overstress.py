@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Count MOSFETs of the receiver past their voltage ratings at operating points
-with the bus at +7 V and -2 V, running, powered down and with VDDA absent."""
+with the bus at +7 V and -2 V, running, powered down and with VDDA absent, in every mode."""
 
 import argparse
 import re
@@ -23,8 +23,10 @@ STATES = {
     "vdda absent, disabled": (False, False, True),
 }
 BUSES = ((7.0, -2.0), (-2.0, 7.0))
+# mode: (fs high, can high)
+MODES = {"standard": (False, False), "fail-safe": (True, False), "iso 11898": (False, True), "fs and can": (True, True)}
 # the deck's nodes on the receiver's ports
-PORTS = ["a", "b", "ro", "en", "hold", "ibias", "vdda", "vccd", "0"]
+PORTS = ["a", "b", "ro", "en", "fs", "can", "hold", "ibias", "vdda", "vccd", "0"]
 
 
 class OverstressError(Exception):
@@ -153,8 +155,9 @@ def worst(found, kind, column):
 
 
 def cases():
-    """(state, vdda present, en high, hold high, a, b) of every operating point."""
-    return [(state, *settings, a, b) for state, settings in STATES.items() for a, b in BUSES]
+    """(state, vdda present, en high, hold high, fs high, can high, a, b) of every operating point."""
+    return [(f"{state}, {mode}", *settings, *pins, a, b) for mode, pins in MODES.items()
+            for state, settings in STATES.items() for a, b in BUSES]
 
 
 def deck(header, netlist, raws):
@@ -166,17 +169,19 @@ def deck(header, netlist, raws):
              "Vccd vccd 0 {vccd}", "Vref vref 0 {vdd}", "Xiref ibias vref 0 bench_iref",
              "Ven en_source 0 0", "Ren en_source en 50", "Vhold hold_source 0 0", "Rhold hold_source hold 50",
              "Va a_source 0 0", "Ra a_source a 50", "Vb b_source 0 0", "Rb b_source b 50",
-             "Xdut a b ro en hold ibias vdda vccd 0 cusp_receiver", "Xload ro vccd 0 bench_load",
+             "Xdut a b ro en fs can hold ibias vdda vccd 0 cusp_receiver", "Xload ro vccd 0 bench_load",
              ".control", "set filetype=ascii",
              # the corner's supplies, kept in variables because each op starts a new plot
              "let vdd_value = @vdda[dc]", 'set vdd_value = "$&vdd_value"',
              "let vccd_value = @vccd[dc]", 'set vccd_value = "$&vccd_value"']
-    for (state, present, enabled, held, a, b), raw in zip(cases(), raws):
+    for (state, present, enabled, held, failsafe, iso, a, b), raw in zip(cases(), raws):
         lines += [f"* {state}, a {a:g} V, b {b:g} V",
                   f"alter vdda dc = {'$vdd_value' if present else 0}",
                   f"alter rdda = {'1e-3' if present else '1e6'}",
                   f"alter ven dc = {'$vccd_value' if enabled else 0}",
                   f"alter vhold dc = {'$vccd_value' if held else 0}",
+                  f"alter vfs dc = {'$vccd_value' if failsafe else 0}",
+                  f"alter vcan dc = {'$vccd_value' if iso else 0}",
                   f"alter va dc = {a:g}", f"alter vb dc = {b:g}",
                   "op", f"write {raw} all"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
@@ -209,7 +214,7 @@ def main(argv=None):
 
     everything, past = [], []
     with open(folder / "overstress.txt", "w") as record:
-        for (state, _, _, _, a, b), raw in zip(cases(), raws):
+        for (state, *_, a, b), raw in zip(cases(), raws):
             found = stresses(devices, read_raw(folder / raw))
             everything += found
             for name, kind, gate, drain_source in violations(found):

@@ -60,7 +60,7 @@ The macro is 240 by 204 um (48,960 um2) and passes DRC (Magic's full rules and t
 
 The tools come with the machine: ngspice, Yosys, Magic, KLayout (its Python module under `$PYTHON_EXE`), OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
-Run the main job, the function bench at the typical corner (PRBS-7 from power-down through the wake, with the synthesised sequencer as transistors and the drawn macro as extracted):
+Run the main job, the function bench at the typical corner (PRBS-7 from power-down through the wake, in the standard, fail-safe and ISO 11898 modes, with the synthesised sequencer in Icarus through ngspice's d_cosim and the drawn macro as extracted):
 
     make function
 
@@ -72,18 +72,22 @@ It installs gdstk, pytest, NumPy and Matplotlib from PyPI, synthesises the seque
 
 ## Ports
 
-The macro `cusp_receiver` is 240 by 204 um with its origin at the lower-left corner. Signal pins sit at the boundary; the supplies are met4 straps, 3 um wide, across the whole height.
+The macro `cusp_receiver` is 302.7 by 178 um with its origin at the lower-left corner. Signal pins sit at the boundary; the supplies are met4 straps, 3 um wide, across the whole height.
 
 | Port | Direction | Domain | Function | Pin |
 |---|---|---|---|---|
-| A, B | input | bus, -2 V to +7 V | Bus wires. Each pin touches only res_high_po bodies. | bottom edge, met2, x 5.755 to 6.155 and 9.085 to 9.485 |
-| RO | output | VCCD | High when A - B is above the rising threshold. High in power-down, during the wake, and while VDDA is absent. | top edge, met3, x 95.935 to 96.835 |
-| EN | input | VCCD | Enable from the sequencer, high to run. Read as power-down when VCCD is absent. | top edge, met3, x 206.47 to 207.47 |
-| HOLD | input | VCCD | Forces RO high. | top edge, met3, x 101.765 to 102.665 |
-| IBIAS | input | VDDA | 10 uA reference current sunk by the macro, opened in power-down. | top edge, met3, x 222.905 to 223.905 |
-| VDDA | supply | 3.0 to 3.6 V | Analog supply. | met4 straps, x 127.0 to 130.0 and 208.0 to 211.0 |
-| VCCD | supply | 1.62 to 1.98 V | Logic supply. | met4 straps, x 106.705 to 109.705 and 211.5 to 214.5 |
-| VSS | ground | | One ground for both domains. | met4 straps, x 101.2 to 104.2 and 204.5 to 207.5 |
+| A, B | input | bus, -2 V to +7 V | Bus wires. Each pin touches only res_high_po bodies. | bottom edge, met2, x 4.255 to 4.655 and 7.585 to 7.985 |
+| RO | output | VCCD | High when A - B is above the rising threshold. High in power-down, during the wake, and while VDDA is absent. | top edge, met3, x 211.845 to 212.745 |
+| EN | input | VCCD | Enable from the sequencer, high to run. Read as power-down when VCCD is absent. | top edge, met3, x 267.39 to 268.39 |
+| FS | input | VCCD | Fail-safe mode while high and CAN is low: both thresholds below zero, so an idle bus reads high. RO is correct 1 us after a change. | top edge, met3, x 268.69 to 269.69 |
+| CAN | input | VCCD | ISO 11898 mode while high, whatever FS: the decision inside 0.5 to 0.9 V. RO is correct 1 us after a change. | top edge, met3, x 269.99 to 270.99 |
+| HOLD | input | VCCD | Forces RO high. | top edge, met3, x 206.015 to 206.915 |
+| IBIAS | input | VDDA | 10 uA reference current sunk by the macro, opened in power-down. | top edge, met3, x 266.09 to 267.09 |
+| VDDA | supply | 3.0 to 3.6 V | Analog supply. | met4 straps, x 132.0 to 135.0 and 270.09 to 273.09 |
+| VCCD | supply | 1.62 to 1.98 V | Logic supply. | met4 strap, x 273.59 to 276.59 |
+| VSS | ground | | One ground for both domains. | met4 straps, x 123.0 to 126.0 and 266.59 to 269.59 |
+
+FS and CAN are decoded in the VCCD domain before their level shifters, so CAN wins when both are high, and both count only while EN is high. With both low the receiver is in the standard mode, which every row of the specification describes. With VCCD absent the macro reads the standard mode and power-down.
 
 The sequencer `cusp_wake` (CLK, RST_N, PD, EN, HOLD, READY) counts 32 cycles of the 25 MHz management clock after PD is released, then drops HOLD and raises READY. PD must be held high (or RST_N low) until VDDA is within its range. RO stays high while VDDA is absent, but a VDDA ramp after the sequencer has released RO passes through levels at which the comparator does not work, and RO can then fall.
 
