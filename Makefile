@@ -55,12 +55,16 @@ test: deps
 function: deps wake layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt -j 6
 
-# every configuration runs even when one fails
+# every configuration runs even when one fails; the core's and the macro's run beside the
+# receiver's, whose simulations keep the cores busy while their checks run on one thread
 signoff: wake model layout
+	mkdir -p build
 	status=0; \
-	$(SIGNOFF) run $(CORE_CONFIG) -j $(JOBS) || status=$$?; \
-	$(SIGNOFF) run $(MACRO_CONFIG) -j $(JOBS) || status=$$?; \
+	$(SIGNOFF) run $(CORE_CONFIG) -j 2 > build/signoff_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(MACRO_CONFIG) -j 2 > build/signoff_macro.log 2>&1 & macro=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=$$?; \
+	wait $$core || status=$$?; cat build/signoff_core.log; \
+	wait $$macro || status=$$?; cat build/signoff_macro.log; \
 	exit $$status
 
 .PHONY: flow
@@ -76,7 +80,7 @@ pending:
 ci: test signoff pending
 
 clean:
-	rm -rf build/rtl build/model build/logic build/flow build/tables build/layout build/signoff build/crossings build/delay_curve build/delay_curve.log
+	rm -rf build/rtl build/model build/logic build/flow build/tables build/layout build/signoff build/crossings build/delay_curve build/delay_curve.log build/signoff_core.log build/signoff_macro.log
 
 CELLS = cusp_core cusp_follower cusp_bias cusp_output
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -9,6 +9,7 @@ Vref vref 0 {vdd}
 Xiref ibias vref 0 bench_iref
 Xdut a b ro en fs can hold ibias vdda vccd 0 cusp_receiver
 
-.tran 0.1n {tstart+6*bit}
+* steps of up to 0.5 ns moved the delays by at most 0.06 ns against 0.1 ns at ss_hot
+.tran 0.1n {tstart+6*bit} 0 0.5n
 .save v(ab) v(ro)
 .end

@@ -1,7 +1,8 @@
 * settled thresholds: a coarse pass finds both (about the sweep's center), then a second pass crosses
 * each at 2 mV/us, slow enough to read the settled fold of the loop; runs once
 * a temperature in $temperatures, where 999 keeps the corner's own; reset
-* restores the deck's temperature, so it is set again after each one
+* restores the deck's temperature, so it is set again after each one; steps of up to
+* 10 ns moved the thresholds by 0.03 mV against 2 ns on the extracted macro at ff_hot
 .control
 
 * the times and span of sweep.inc
@@ -19,7 +20,7 @@ reset
 if $celsius < 500
   option temp = $celsius
 end
-tran 2n 12u
+tran 2n 12u 0 10n
 wrdata transfer.txt v(ab) v(decide)
 meas tran coarse_rise find v(diff) when v(decide)=0.5 td=$tstart rise=1
 meas tran coarse_fall find v(diff) when v(decide)=0.5 td=$tstart fall=1
@@ -57,7 +58,7 @@ reset
 if $celsius < 500
   option temp = $celsius
 end
-tran 2n $tend
+tran 2n $tend 0 10n
 
 * the crossings must fall inside the slow windows
 meas tran trise when v(decide)=0.5 td=$tstart rise=1

@@ -470,21 +470,8 @@ def fit_model(header, netlist, folder, vccd):
     return card
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--header", required=True)
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--dir", required=True)
-    parser.add_argument("--vccd", type=float, required=True)
-    parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--vcm", type=float, nargs="+", default=[-2.0, 7.0])
-    args = parser.parse_args(argv)
-
-    folder = prepare(args.dir, args.header, args.netlist)
-    card = fit_model(args.header, args.netlist, folder, args.vccd)
-    cells = includes(args.header, args.netlist, BENCH / "common.inc")
-
-    # same drive, transistors and model
+def compare_delays(args, folder, card, cells):
+    """The model's delays and RO edge against the transistors', and its standard-mode thresholds."""
     transistor, model = {}, {}
     for vcm in args.vcm:
         key = f"vcm {vcm:g}"
@@ -507,25 +494,10 @@ def main(argv=None):
     time, (ro,) = read_columns(folder / "step_model.txt", 1)
     model_edge = edge_time(time, ro, 0.0, args.vccd)
 
-    # settled thresholds of the transistors in each mode, and the modes' shifts fitted from them
-    flavour, probes = probe_lines(args.netlist)
-    transistor_thresholds = {}
-    for mode in MODES:
-        output = run_ngspice(settled_deck(cells, PROBES[flavour], mode), f"settled_{mode}", folder)
-        found = read_measures(output, ("vth_rise_mv", "vth_fall_mv"))
-        transistor_thresholds[mode] = (found["vth_rise_mv"] / 1e3, found["vth_fall_mv"] / 1e3)
-    shifts = mode_shifts(transistor_thresholds, args.vdd)
-    card = card.rstrip("\n") + f" shift_failsafe={shifts['failsafe']:.6g} shift_iso={shifts['iso11898']:.6g}\n"
-    (folder / "model_card.spice").write_text(f"* fitted on the {flavour} core\n" + card)
-
-    # the model's own thresholds in each mode
-    model_thresholds = {}
-    for mode in MODES:
-        rise, fall = transistor_thresholds[mode]
-        run_ngspice(ramp_deck(includes(args.header), card, mode, round((rise + fall) / 2, 3)), f"ramp_{mode}", folder)
-        time, (difference, ro) = read_columns(folder / f"ramp_{mode}.txt", 2)
-        model_thresholds[mode] = thresholds(time, difference, ro, args.vccd)
-    rising, falling = model_thresholds["standard"]
+    # the model's own thresholds
+    run_ngspice(ramp_deck(includes(args.header), card), "ramp_standard", folder)
+    time, (difference, ro) = read_columns(folder / "ramp_standard.txt", 2)
+    rising, falling = thresholds(time, difference, ro, args.vccd)
 
     with open(folder / "model_delays.txt", "w") as record:
         for key in transistor:
@@ -538,6 +510,27 @@ def main(argv=None):
     print(f"transistor_edge_ns = {transistor_edge * 1e9:.4f}")
     print(f"model_hysteresis_mv = {(rising - falling) * 1e3:.2f}")
     print(f"model_offset_mv = {(rising + falling) / 2 * 1e3:.2f}")
+
+
+def compare_modes(args, folder, card, cells):
+    """Each mode's shift fitted from the transistors' settled thresholds, and the model's thresholds beside them."""
+    flavour, _ = probe_lines(args.netlist)
+    transistor_thresholds = {}
+    for mode in MODES:
+        output = run_ngspice(settled_deck(cells, PROBES[flavour], mode), f"settled_{mode}", folder)
+        found = read_measures(output, ("vth_rise_mv", "vth_fall_mv"))
+        transistor_thresholds[mode] = (found["vth_rise_mv"] / 1e3, found["vth_fall_mv"] / 1e3)
+    shifts = mode_shifts(transistor_thresholds, args.vdd)
+    card = card.rstrip("\n") + f" shift_failsafe={shifts['failsafe']:.6g} shift_iso={shifts['iso11898']:.6g}\n"
+    (folder / "model_card.spice").write_text(f"* fitted on the {flavour} core\n" + card)
+
+    model_thresholds = {}
+    for mode in MODES:
+        rise, fall = transistor_thresholds[mode]
+        run_ngspice(ramp_deck(includes(args.header), card, mode, round((rise + fall) / 2, 3)), f"ramp_{mode}", folder)
+        time, (difference, ro) = read_columns(folder / f"ramp_{mode}.txt", 2)
+        model_thresholds[mode] = thresholds(time, difference, ro, args.vccd)
+
     for mode in MODES:
         for edge, transistor_value, model_value in zip(("rise", "fall"), transistor_thresholds[mode], model_thresholds[mode]):
             print(f"{mode}_{edge}_transistors_mv = {transistor_value * 1e3:.2f}")
@@ -545,6 +538,27 @@ def main(argv=None):
     print(f"failsafe_shift_mv_per_v = {shifts['failsafe'] * 1e3:.3f}")
     print(f"iso11898_shift_mv_per_v = {shifts['iso11898'] * 1e3:.3f}")
     print(f"mode_threshold_error_mv = {threshold_error(transistor_thresholds, model_thresholds) * 1e3:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--header", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--dir", required=True)
+    parser.add_argument("--vccd", type=float, required=True)
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--vcm", type=float, nargs="+", default=[-2.0, 7.0])
+    parser.add_argument("--modes", action="store_true",
+                        help="compare thresholds in the three modes instead of delays")
+    args = parser.parse_args(argv)
+
+    folder = prepare(args.dir, args.header, args.netlist)
+    card = fit_model(args.header, args.netlist, folder, args.vccd)
+    cells = includes(args.header, args.netlist, BENCH / "common.inc")
+    if args.modes:
+        compare_modes(args, folder, card, cells)
+    else:
+        compare_delays(args, folder, card, cells)
     return 0
 
 
