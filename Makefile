@@ -121,12 +121,17 @@ crossings: wake layout
 	--benches $(CROSSING_BENCHES) --corners $(CROSSINGS) \
 	--commit "$$(cat build/crossings/commit)" -o doc/crossings.rst
 
-# delay against differential amplitude at the four corners in the standard mode, outside CI;
-# the mode pins are held low, so the ISO 11898 row's fixed levels run in the standard mode too
+# delay against differential amplitude at the four corners, outside CI; the datasheet's curve
+# reads the standard mode's delay row, and the mode rows run beside it in their own modes.
+# Rows judged away from their own drive (the 50 Mb/s row at 25 Mb/s, fail-safe at +/-0.2 V)
+# read as misses, so the sweep's status is that every run gave its delays, which
+# tools/datasheet.py checks point by point
 CURVE_JOBS ?= 8
 delay_curve: wake layout
-	$(SIGNOFF) sim $(CONFIG) delay --samples 0 -j $(CURVE_JOBS) --at fs=0 --at can=0 --at rate_mbps=25 \
-	--at vcm=-2,7 --at amplitude=0.2,0.3,0.5,0.75,1,1.5 --out build/delay_curve > build/delay_curve.log 2>&1
+	$(SIGNOFF) sim $(CONFIG) delay --samples 0 -j $(CURVE_JOBS) --at rate_mbps=25 \
+	--at vcm=-2,7 --at amplitude=0.2,0.3,0.5,0.75,1,1.5 --out build/delay_curve > build/delay_curve.log 2>&1; \
+	test -s build/delay_curve/spec/values.csv
+	! grep -q "not measured\|gave no value" build/delay_curve.log
 
 # the datasheet's plots and tables from one run of the receiver's configuration and the delay sweep
 RUN ?= build/signoff/cusp_receiver

@@ -135,8 +135,8 @@ The table gives the least, typical and largest value of each figure over the
 four sign-off corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and
 capacitors high), ss_hot (3.0 V, 105 C, high) and ff_hot (3.6 V, 105 C, low),
 with VCCD at 1.8, 1.62 and 1.98 V. Typical is the mean of the tt values. Every
-figure comes from the CI run on commit 43db878 (`.ci/run` in a fresh clone,
-1743 s on 8 cores). In that run the whole macro (core, follower, bias and
+figure comes from the CI run on commit b480abd (`.ci/run` in a fresh clone,
+2714 s on 8 cores). In that run the whole macro (core, follower, bias and
 output stage with the wiring between them) is simulated from its Magic
 extraction (capacitance only). The sequencer's kit cells and the RO load
 buffer are the kit's SPICE netlists. The three model rows come from the
@@ -248,7 +248,7 @@ Wake timing
    * - RO correct, bus low
      - 1.33 us at every corner
 
-These times come from the wake bench in the CI run on commit 43db878, at the
+These times come from the wake bench in the CI run on commit b480abd, at the
 four corners, with the whole macro extracted and the synthesised sequencer at
 transistor level. With the bus high through the wake, RO never dips (same
 run, every corner).
@@ -264,13 +264,13 @@ stopped before EN and during the count. In each it checks the edge on which
 EN, HOLD and READY move, that RO stays high until HOLD falls, and that RO
 follows the bus afterwards. A reset test in Icarus fails on any unknown on EN,
 HOLD or READY after reset by PD or by RST_N, and on any unknown counter bit
-once EN is high. Both read zero failures in the CI run on commit 43db878, and a copy of the
+once EN is high. Both read zero failures in the CI run on commit b480abd, and a copy of the
 sequencer whose hold count ends one edge early fails the logic bench.
 
 The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/``) at
 40 ns, with the kit's ss library at 1.60 V and -40 C as the slow corner, its
 ff library at 1.95 V and -40 C as the fast corner, and a 5% derate. The
-figures below come from the flow bench in the CI run on commit 43db878, on the
+figures below come from the flow bench in the CI run on commit b480abd, on the
 routed block.
 
 .. list-table::
@@ -330,7 +330,7 @@ stage's steepness is fitted to RO's 10-90% edge on the same step. The model
 and the transistors then run the delay bench's drive (+/-1.5 V, 25 Mb/s) at
 bus common modes of -2 V and 7 V. The table gives the slower edge of both
 runs, the largest error of any edge, and RO's mean 10-90% edge on the fit's
-step. Its figures come from the model bench in the CI run on commit 43db878:
+step. Its figures come from the model bench in the CI run on commit b480abd:
 the transistor columns from the extracted macro, the model columns from the
 model fitted in that run.
 
@@ -344,40 +344,97 @@ model fitted in that run.
      - RO edge, transistors and model (ns)
      - Model hysteresis
    * - tt
-     - 9.68
-     - 9.63
-     - 2.66 %
-     - 0.051, 0.051
+     - 9.94
+     - 10.33
+     - 7.74 %
+     - 0.074, 0.074
      - 47.3 mV
    * - ss_cold
-     - 11.33
-     - 11.43
-     - 3.35 %
-     - 0.070, 0.070
-     - 45.9 mV
+     - 11.66
+     - 12.23
+     - 8.39 %
+     - 0.106, 0.106
+     - 46.0 mV
    * - ss_hot
-     - 12.63
-     - 12.40
-     - 1.82 %
-     - 0.071, 0.071
+     - 12.97
+     - 13.27
+     - 6.24 %
+     - 0.103, 0.103
      - 45.5 mV
    * - ff_hot
-     - 8.43
-     - 8.42
-     - 2.78 %
-     - 0.048, 0.048
+     - 8.68
+     - 9.02
+     - 7.69 %
+     - 0.069, 0.069
      - 46.8 mV
 
+The model reads the FS and CAN pins as the bias block decodes them, and adds
+each mode's shift to the network as a fraction of VDDA. The model_modes bench
+fits the two shifts at each corner from the transistors' settled thresholds
+at 2.5 V common mode, then finds the model's own thresholds on a slow
+triangle. The table gives both, in mV, from the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Standard, transistors / model
+     - Fail-safe, transistors / model
+     - ISO 11898, transistors / model
+     - Worst difference
+   * - tt
+     - +23.9, -22.8 / +23.6, -23.6
+     - -84.9, -131.6 / -85.3, -132.5
+     - +721.7, +675.0 / +721.4, +674.1
+     - 0.88
+   * - ss_cold
+     - +22.8, -22.3 / +23.0, -23.0
+     - -79.1, -124.2 / -79.0, -124.9
+     - +676.5, +631.4 / +676.6, +630.8
+     - 0.74
+   * - ss_hot
+     - +23.1, -21.8 / +22.8, -22.8
+     - -78.7, -123.5 / -79.0, -124.5
+     - +675.2, +630.3 / +674.9, +629.4
+     - 1.00
+   * - ff_hot
+     - +25.1, -22.5 / +23.4, -23.4
+     - -90.0, -137.6 / -91.8, -138.5
+     - +762.7, +715.2 / +761.0, +714.3
+     - 1.73
+
 On 2032 bits of PRBS-7 at 25 Mb/s and +/-0.3 V, with the bus at -2 V and 7 V,
-the model's data-dependent jitter is 0.0023 ns peak to peak at tt. The model
+the model's data-dependent jitter is 0.0028 ns peak to peak at tt. The model
 has no difference between its rising and falling paths, so this figure leaves
-out the transistors' pulse-width distortion (at most 0.340 ns).
+out the transistors' pulse-width distortion (at most 0.492 ns). For the same
+reason the model runs 0.3 to 0.6 ns slower than the transistors on their
+slower edge.
 
 Typical curves
 --------------
 
 Every plot is drawn by tools/datasheet.py (``make datasheet``) from the CI run
-on commit 43db878, and names it.
+on commit b480abd, except the delay against amplitude, which comes from the
+delay sweep ``make delay_curve`` run on the same design. Each plot names its
+run.
+
+.. figure:: plots/mode_transfer.png
+
+   RO against A - B in the standard, fail-safe and ISO 11898 modes at tt and
+   2.5 V common mode (threshold bench, coarse pass). Extracted macro.
+
+.. figure:: plots/delay_amplitude.png
+
+   Propagation delay of the slower edge against differential amplitude in
+   the standard mode, the worse of the bus common modes -2 and 7 V, at each
+   corner (delay bench, 25 Mb/s). Extracted macro.
+
+At small drive the network's pole sets the delay, so the delay grows as the
+amplitude falls. The delay sweep gave these figures (slower edge, worse of
+-2 and 7 V common mode):
+
+.. include:: delay_amplitude.rst
+
 
 .. figure:: plots/threshold_transfer.png
 
@@ -415,10 +472,11 @@ Device voltages
 With A and B at +7 V and -2 V, either way round, the overstress bench reads
 every MOSFET's terminal voltages at the operating point in four states:
 running, powered down, and VDDA absent (held to VSS by 1 Mohm) with VCCD
-present and EN high or low. No device is past its rating (thick oxide 5.5 V
+present and EN high or low, each in the standard, fail-safe and ISO 11898
+modes and with both mode pins high. No device is past its rating (thick oxide 5.5 V
 from gate to source, drain or bulk and 10.5 V from drain to source, thin oxide
 1.98 V) at any corner. The largest thick-oxide stress is 3.77 V at ff_hot, and
-the thin-oxide devices see no more than VCCD (CI run on commit 43db878, 173
+the thin-oxide devices see no more than VCCD (CI run on commit b480abd, 213
 devices of the extracted macro).
 
 Layout
@@ -494,7 +552,15 @@ through a five-track met2 channel above the core.
 The wiring between the cells stays inside its budgets: VCM reaches the core
 over 0.97 ohm of met3 (sheet resistance times squares, from the layout
 script), and OUT and OUTB gain 5.2 and 3.7 fF over the core alone.
-|layout_figures|
+The whole macro passes Magic's DRC, the kit's KLayout DRC, LVS and
+signoff's check of its LEF, and its extraction holds 2,040 fF of wiring
+capacitance. The delay on the whole extraction is 13.03 ns at ss_hot in the
+standard mode, against 12.63 ns before the mode legs were drawn (CI runs on
+commits b480abd and 43db878). The opened legs cost 0.13 ns of that on the
+schematic at ss_hot (9.51 against 9.38 ns with the legs left out, delay
+bench, 7 V common mode). The rest comes from the redrawn core's longer wiring
+and the delay bench's coarser time step, which moved the delay by up to
+0.06 ns.
 
 .. figure:: plots/macro_layout.png
 

@@ -159,9 +159,11 @@ The last column names the run that covers the case. A project row is a ``[[spec]
        12.4 ns at +/-1.5 V, because the network's pole (about 5 ns) dominates
        once the overdrive is small. No row binds it.
      - moderate
-     - None needed against the specification. The datasheet is to give the
-       delay against differential amplitude.
-     - Listed in ``signoff/pending`` until the datasheet carries that curve.
+     - None needed against the specification. The datasheet gives the delay
+       against differential amplitude.
+     - The datasheet's curve of delay against amplitude (``make delay_curve``
+       on the design of commit b480abd): 17.7 ns at +/-0.2 V and 13.0 ns at
+       +/-1.5 V at ss_hot.
    * - R8
      - The model's RO edge took about 3 ns from 10% to 90%, where the
        transistors switch in 0.05 to 0.07 ns, although the 50% delay fitted.

@@ -353,3 +353,27 @@ private run) joined B to the fail-safe leg. The leg's met2 track in the core
 passes under the B head, and the macro's B pin ran straight down from the
 head to the bottom edge across it. Both bus pins now step 1.5 um left of the
 heads before running down.
+
+Mode shifts outside their budget at ff_hot
+------------------------------------------
+
+In the CI run on commit b480abd the shift of the thresholds' middle per volt
+of VDDA read -32.98 mV/V (fail-safe) and 211.4 mV/V (ISO 11898) at tt, but
+-31.98 and 204.9 mV/V at ff_hot, outside the budgets of -33.3 and +212 mV/V
+within 3% (model_modes bench, from the transistors' settled thresholds). The
+shift is the ratio of the input resistor, nine wide units, to the leg, which
+is made of the narrow tee-arm unit. Over temperature and the kit's resistor
+corners alone that ratio holds at 10.08, but the process corners move the
+narrow unit against the wide one: 9.79 at ss and 10.39 at ff, with the
+corners' own headers (an operating point of one unit of each). That 6.1%
+spread nearly fills the budget's 6.2% band, and the switches' on-resistance
+adds to it, so no centring of these legs meets the budget at every corner.
+
+Attempt 1 (this design): 27 narrow units a fail-safe leg and 4.2 an ISO 11898
+leg, centred at tt. The corners span -33.97 to -31.98 mV/V and 204.9 to
+217.9 mV/V. The thresholds themselves keep their margin: fail-safe rising at
+most -78.6 mV and falling at least -137.7 mV, ISO 11898 falling at least
+630.1 mV and rising at most 762.9 mV, at every corner and common mode. Legs
+that follow the input resistor's width (about 42 wide units an ISO 11898 leg)
+or part of the input resistor drawn from the narrow unit are the next
+attempts.

@@ -16,45 +16,65 @@ A res_high_po network divides each bus wire by about 13 toward a common node (VC
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 43db878, which ran `signoff run` on all three configurations at the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, res and cap high), ss_hot (3.0 V, 105 C, res and cap high) and ff_hot (3.6 V, 105 C, res and cap low), with VCCD at 1.8, 1.62 and 1.98 V. The whole of `.ci/run`, with the model's fits, the sequencer's logic bench and its OpenROAD flow, took 1743 s of wall time on 8 cores. Every bench simulates the whole macro from its Magic extraction (capacitance only): the core, follower, bias and output cells and the wiring between them. The sequencer's kit cells and the RO load buffer are the kit's SPICE netlists, which is why signoff words the receiver's rows "met on the schematic". The model rows come from the Verilog-A model, fitted at each corner in the same run. All three configurations end SIGNOFF PASS. signoff/pending lists what is not built yet: the fail-safe and ISO 11898 modes, the datasheet's curve of delay against amplitude, a VDDA monitor, and the core's wiring written out by net. The datasheet (doc/datasheet.rst) gives the least, typical and largest value of each figure.
+The figures below come from `.ci/run` in a fresh clone of commit b480abd, which ran `signoff run` on all three configurations at the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, res and cap high), ss_hot (3.0 V, 105 C, res and cap high) and ff_hot (3.6 V, 105 C, res and cap low), with VCCD at 1.8, 1.62 and 1.98 V. The whole of `.ci/run`, with the model's fits, the sequencer's logic bench and its OpenROAD flow, took 2714 s of wall time on 8 cores, over the 30 minutes that CI aims at. Every bench simulates the whole macro from its Magic extraction (capacitance only): the core, follower, bias and output cells and the wiring between them. The sequencer's kit cells and the RO load buffer are the kit's SPICE netlists, which is why signoff words the receiver's rows "met on the schematic". The model rows come from the Verilog-A model, fitted at each corner in the same run. cusp_core and cusp_macro end SIGNOFF PASS. cusp_receiver meets every row of the specification and every mode row, and misses only the two mode-shift budgets at ff_hot, which stand in signoff/pending with their reason, so with that list it ends SIGNOFF OPEN. signoff/pending also lists the VDDA monitor, which is not built. The datasheet (doc/datasheet.rst) gives the least, typical and largest value of each figure, and each mode's figures at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Propagation delay, +/-1.5 V, 25 Mb/s, either edge | at most 20 ns | 12.63 ns | ss_hot, common mode 7 V | met |
-| The same, macro configuration (cusp_macro) | at most 20 ns | 12.63 ns | ss_hot, 7 V | met |
-| Pulse-width distortion | at most 4 ns | 0.34 ns | ss_hot, -2 V | met |
-| Delay at 50 Mb/s (stretch) | at most 10 ns | 9.59 ns | tt, 7 V | met |
+| Propagation delay, +/-1.5 V, 25 Mb/s, either edge | at most 20 ns | 13.03 ns | ss_hot, common mode 7 V | met |
+| The same, macro configuration (cusp_macro) | at most 20 ns | 13.03 ns | ss_hot, 7 V | met |
+| Pulse-width distortion | at most 4 ns | 0.49 ns | ss_hot, 2.5 V | met |
+| Delay at 50 Mb/s (stretch) | at most 10 ns | 9.85 ns | tt, 7 V | met |
 | Rising threshold | at most 200 mV | 25.2 mV | ff_hot, -2 V | met |
 | Falling threshold | at least -200 mV | -22.8 mV | tt, 7 V | met |
-| Rising threshold, 30 mismatch samples | at most 200 mV | 59.9 mV | tt, 7 V | met |
-| Falling threshold, 30 mismatch samples | at least -200 mV | -44.6 mV | tt, 7 V | met |
+| Rising threshold, 30 mismatch samples | at most 200 mV | 64.1 mV | tt, -2 V | met |
+| Falling threshold, 30 mismatch samples | at least -200 mV | -63.4 mV | tt, 7 V | met |
 | Hysteresis, settled | 25 to 100 mV | 44.8 mV (largest 47.6 mV) | ss_hot, -2 V | met |
-| Hysteresis change, -40 to 105 C, settled | at most 20 % | 0.69 % | ff_hot, 3.6 V | met |
+| Hysteresis change, -40 to 105 C, settled | at most 20 % | 0.68 % | ff_hot, 3.6 V | met |
 | Core hysteresis alone, settled (cusp_core) | 25 to 100 mV | 44.8 mV (largest 47.6 mV) | ss_hot, -2 V | met |
 | Wake-up to a correct bit | at most 2 us | 1.33 us | ss_cold | met |
-| Active VDDA current, 25 Mb/s | at most 1.6 mA | 0.460 mA | tt | met |
-| Power-down current, VDDA, VCCD and IBIAS | at most 2 uA | 0.580 uA | ff_hot | met |
+| Active VDDA current, 25 Mb/s | at most 1.6 mA | 0.461 mA | tt | met |
+| Power-down current, VDDA, VCCD and IBIAS | at most 2 uA | 0.583 uA | ff_hot | met |
 | Bit errors, PRBS-7, +/-0.3 V, from power-down | 0 | 0 of 131 | every corner, -2 V and 7 V | met |
-| VCM impedance peaking | at most 3 dB | 1.41 dB | ff_hot | met |
-| Comparator start-up | at most 1 us | 0.024 us | ss_hot | met |
-| Settled hysteresis against the network's value (project row) | at most 5 % | 0.45 % | ff_hot, -2 V | met |
-| The same at -40, 27 and 105 C and 3.0, 3.3, 3.6 V (project row) | at most 5 % | 0.40 % | ff_hot, 3.6 V | met |
-| Offset sigma, 30 mismatch samples (project row) | at most 25 mV | 15.5 mV | tt, 7 V | met |
+| VCM impedance peaking | at most 3 dB | 1.39 dB | ff_hot | met |
+| Comparator start-up | at most 1 us | 0.078 us | ss_cold | met |
+| Settled hysteresis against the network's value (project row) | at most 5 % | 0.62 % | ff_hot, -2 V | met |
+| The same at -40, 27 and 105 C and 3.0, 3.3, 3.6 V (project row) | at most 5 % | 0.52 % | ff_hot, 3.6 V | met |
+| Offset sigma, 30 mismatch samples (project row) | at most 25 mV | 17.5 mV | tt, 7 V | met |
 | Comparator window margin (project row) | at least 100 mV | 173 mV | ss_cold, 7 V | met |
 | VCM shift with the bus at -2 V and 7 V (project row) | at most 100 mV | 66.2 mV | ff_hot | met |
 | RO dips in a wake with the bus high (project row) | 0 | 0 | every corner | met |
 | RO low glitches with VDDA late, VCCD late, or VDDA absent (project row) | 0 | 0 | every corner | met |
-| Devices past their voltage rating, bus at +7 V and -2 V, every power state (project row) | 0 | 0 of 173 | every corner | met |
-| Model delay error against transistors, either edge | at most 15 % | 3.35 % | ss_cold | met |
+| Devices past their voltage rating, bus at +7 V and -2 V, every power state and mode (project row) | 0 | 0 of 213 | every corner | met |
+| Fail-safe rising threshold, settled (project row) | at most -20 mV | -78.6 mV | ss_hot, -2 V | met |
+| Fail-safe falling threshold, settled (project row) | at least -200 mV | -137.7 mV | ff_hot, 7 V | met |
+| Fail-safe thresholds, 30 mismatch samples, 2.5 V (project rows) | at most -20, at least -200 mV | -47.6 and -168.5 mV | tt | met |
+| Fail-safe hysteresis (project row) | 25 to 100 mV | 44.8 mV (largest 47.6 mV) | ss_hot, -2 V | met |
+| Fail-safe delay, +/-1.5 V (project row) | at most 20 ns | 13.04 ns | ss_hot, 7 V | met |
+| Fail-safe idle bus: open, shorted, 120 ohm, RO low samples after 1 us (project row) | 0 | 0 | every corner | met |
+| ISO 11898 falling threshold, settled (project row) | at least 500 mV | 630.1 mV | ss_hot, -2 V | met |
+| ISO 11898 rising threshold, settled (project row) | at most 900 mV | 762.9 mV | ff_hot, 7 V | met |
+| ISO 11898 thresholds, 30 mismatch samples, 2.5 V (project rows) | at least 500, at most 900 mV | 639.6 and 759.2 mV | tt | met |
+| ISO 11898 hysteresis (project row) | 25 to 100 mV | 44.8 mV (largest 47.6 mV) | ss_hot, 2.5 V | met |
+| ISO 11898 delay, A - B 0 to 2 V (project row) | at most 20 ns | 16.3 ns | ss_hot, 7 V | met |
+| FS and CAN both high, thresholds (project rows) | 500 to 900 mV | 630.1 and 762.9 mV | ss_hot and ff_hot | met |
+| Mode pin changed while running, RO wrong after 1 us (project row) | 0 | 0 | every corner, +/-1.5 V, -2 to 7 V | met |
+| Power-down current, FS and CAN high (project row) | at most 2 uA | 0.583 uA | ff_hot | met |
+| Bit errors in the fail-safe and ISO 11898 modes (project rows) | 0 | 0 of 131 | tt, -2 V and 7 V | met |
+| Fail-safe shift per volt of VDDA (project row) | -34.3 to -32.3 mV/V | -31.98 mV/V (tt -32.98) | ff_hot | missed, pending |
+| ISO 11898 shift per volt of VDDA (project row) | 205.6 to 218.4 mV/V | 204.9 mV/V (tt 211.4) | ff_hot | missed, pending |
+| Model thresholds against transistors, three modes (project row) | at most 10 mV | 1.73 mV | ff_hot | met |
+| Model delay error against transistors, either edge | at most 15 % | 8.39 % | ss_cold | met |
 | Model hysteresis (project row) | 25 to 100 mV | 45.5 mV (largest 47.3 mV) | ss_hot | met |
-| Model data-dependent jitter, 2032 bits PRBS-7, +/-0.3 V (stretch) | none | 0.0023 ns | tt | printed |
+| Model data-dependent jitter, 2032 bits PRBS-7, +/-0.3 V (stretch) | none | 0.0028 ns | tt | printed |
 | Sequencer logic bench failures | 0 | 0 | five wakes | met |
 | Unknown outputs after reset, Icarus | 0 | 0 | reset by PD and by RST_N | met |
 | Sequencer routing violations, stock OpenROAD flow | 0 | 0 | sky130hd | met |
 | Sequencer setup slack, 5% derate | at least 0 ns | 8.91 ns | slow (ss, 1.60 V, -40 C) | met |
 | Sequencer hold slack, 5% derate | at least 0 ns | 0.155 ns | fast (ff, 1.95 V, -40 C) | met |
 
-The macro is 240 by 204 um (48,960 um2) and passes DRC (Magic's full rules and the kit's KLayout deck), LVS, extraction (1,608 fF of wiring capacitance) and signoff's check of its LEF. Its wiring stays inside the plan's budgets: VCM reaches the core over about 1.2 ohm of met3 (from the layout script's squares), OUT and OUTB each gain about 11.5 fF over the core alone, and the delay on the whole extraction is 12.63 ns at ss_hot against 12.4 ns with only the core extracted. The model fits RO's edge as well as its delay: on the fit's step at tt both read 0.051 ns from 10% to 90%. The drawn core keeps its own configuration, with an area of 33,356 um2 and both of its planted faults caught: a tee leg drawn in series and a tee leg unit left off VCM (LVS). The macro's configuration plants one layout fault, one finger of the follower's output device left off VCM, which LVS catches. The receiver's configuration plants two more, and both are caught: each tee's shunt leg drawn from one unit instead of three, in the schematic and the layout alike, which the fitted model carries into its hysteresis (128 to 135 mV in the CI run's patched copy), and the sequencer's hold count ending one edge early, which the logic bench catches. Thresholds are read settled: each bench finds both thresholds in a coarse pass and then crosses each one at 2 mV/us, and crossing four times slower moved the hysteresis by at most 0.3% (threshold bench at the four corners, extracted core, commit 8d24732), and on the extracted macro by 0.20% at tt and 0.24% at ff_hot (threshold bench, bus at -2 V, one run of the slower sweep on commit c2d9f10 against the CI run on 43db878). The crossings of the specification's ranges (doc/crossings.rst, `make crossings` on commit ec9d38c) met every row at every crossing before the macro was drawn, with the core extracted and the other blocks as schematics.
+The mode shifts miss their budget of 3% at ff_hot because the kit's process corners move the narrow leg unit against the wide input unit by 6.1% end to end (doc/failures.rst). The threshold rows that the shifts serve keep their margin at every corner.
+
+The macro is 302.7 by 178 um (53,881 um2) and passes DRC (Magic's full rules and the kit's KLayout deck), LVS, extraction (2,040 fF of wiring capacitance) and signoff's check of its LEF. Its wiring stays inside the plan's budgets: VCM reaches the core over about 0.97 ohm of met3 (from the layout script's squares), and OUT and OUTB gain 5.2 and 3.7 fF over the core alone. The drawn core keeps its own configuration, with an area of 44,391 um2, its wiring drawn from a track plan written out by net, and both of its planted faults caught: a tee leg drawn in series and a tee leg unit left off VCM (LVS). The macro's configuration plants one layout fault, one finger of the follower's output device left off VCM, which LVS catches. The receiver's configuration plants four more, and all are caught: each tee's shunt leg drawn from one unit instead of three, which the fitted model carries into its hysteresis; the sequencer's hold count ending one edge early, which the logic bench catches; the fail-safe down-leg hung from INP instead of INN, which the fail-safe rising-threshold row catches; and the ISO 11898 decode's NAND taking CAN on both inputs, which leaves the legs closed in power-down and fails the power-down row with both mode pins high. Thresholds are read settled: each bench finds both thresholds in a coarse pass and then crosses each one at 2 mV/us. Steps of up to 10 ns in that bench moved the thresholds by 0.03 mV against 2 ns (threshold bench, extracted macro, ff_hot). The crossings of the specification's ranges (doc/crossings.rst, `make crossings` on commit ec9d38c) met every row at every crossing before the macro was drawn, with the core extracted and the other blocks as schematics.
 
 ## Set-up and use
 
@@ -64,11 +84,11 @@ Run the main job, the function bench at the typical corner (PRBS-7 from power-do
 
     make function
 
-It installs gdstk, pytest, NumPy and Matplotlib from PyPI, synthesises the sequencer and draws the macro first. Pass the tests (the measurement tools, the model's fit, the overstress count, the logic checker, the flow's reader and the page and plot writers):
+It takes about 100 s on this machine with the layout built (98.7 s measured), running six PRBS runs at tt: each mode at -2 V and 7 V common mode. It installs gdstk, pytest, NumPy and Matplotlib from PyPI, synthesises the sequencer and draws the macro first. Pass the tests (the measurement tools, the model's fit, the overstress count, the logic checker, the flow's reader and the page and plot writers):
 
     make test
 
-`make layout` draws the core, the follower, the bias and the output cells, places them into the macro build/layout/cusp_receiver.gds, writes its abstract build/layout/cusp_receiver.lef with Magic's `lef write`, and renders doc/plots/macro_layout.png. `make model` compiles the Verilog-A model into build/model, `make logic` compiles the sequencer's Icarus benches into build/logic, and `make flow` takes the sequencer through the stock OpenROAD flow into build/flow. `make signoff` runs the three configurations whole: signoff/cusp_core.toml (the drawn core's DRC, LVS, extraction, its hysteresis row and two planted faults), signoff/cusp_macro.toml (the whole macro's DRC, LVS, LEF, extraction, its delay row and one planted fault) and signoff/cusp_receiver.toml (every row of the receiver on the whole macro's extraction, the model's fit and jitter, the overstress count, the sequencer's logic bench and flow, and two planted faults). `.ci/run` does what CI does: it builds the sequencer netlist, the model and the layout, runs the tests and all three configurations, and prints `signoff/pending`. `make datasheet RUN=build/signoff/cusp_receiver LABEL="..."` redraws the datasheet's plots and its characteristics table from a run. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.rst.
+`make layout` draws the core, the follower, the bias and the output cells, places them into the macro build/layout/cusp_receiver.gds, writes its abstract build/layout/cusp_receiver.lef with Magic's `lef write`, and renders doc/plots/macro_layout.png. `make model` compiles the Verilog-A model into build/model, `make logic` compiles the sequencer's Icarus benches into build/logic, and `make flow` takes the sequencer through the stock OpenROAD flow into build/flow. `make signoff` runs the three configurations whole: signoff/cusp_core.toml (the drawn core's DRC, LVS, extraction, its hysteresis row and two planted faults), signoff/cusp_macro.toml (the whole macro's DRC, LVS, LEF, extraction, its delay row and one planted fault) and signoff/cusp_receiver.toml (every row of the receiver on the whole macro's extraction, the model's fit and jitter, the overstress count, the sequencer's logic bench and flow, and four planted faults). `.ci/run` does what CI does: it builds the sequencer netlist, the model and the layout, runs the tests and all three configurations, and prints `signoff/pending`. `make delay_curve` sweeps the delay bench over differential amplitude at the four corners into build/delay_curve, outside CI. `make datasheet RUN=build/signoff/cusp_receiver LABEL="..." CURVE_LABEL="..."` redraws the datasheet's plots, its characteristics and mode tables and its delay curve from a run and the sweep. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.rst.
 
 ## Ports
 
