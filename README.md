@@ -74,7 +74,7 @@ The figures below come from `.ci/run` in a fresh clone of commit b480abd, which 
 
 The mode shifts miss their budget of 3% at ff_hot because the kit's process corners move the narrow leg unit against the wide input unit by 6.1% end to end (doc/failures.rst). The threshold rows that the shifts serve keep their margin at every corner.
 
-The macro is 302.7 by 178 um (53,881 um2) and passes DRC (Magic's full rules and the kit's KLayout deck), LVS, extraction (2,040 fF of wiring capacitance) and signoff's check of its LEF. Its wiring stays inside the plan's budgets: VCM reaches the core over about 0.97 ohm of met3 (from the layout script's squares), and OUT and OUTB gain 5.2 and 3.7 fF over the core alone. The drawn core keeps its own configuration, with an area of 44,391 um2, its wiring drawn from a track plan written out by net, and both of its planted faults caught: a tee leg drawn in series and a tee leg unit left off VCM (LVS). The macro's configuration plants one layout fault, one finger of the follower's output device left off VCM, which LVS catches. The receiver's configuration plants four more, and all are caught: each tee's shunt leg drawn from one unit instead of three, which the fitted model carries into its hysteresis; the sequencer's hold count ending one edge early, which the logic bench catches; the fail-safe down-leg hung from INP instead of INN, which the fail-safe rising-threshold row catches; and the ISO 11898 decode's NAND taking CAN on both inputs, which leaves the legs closed in power-down and fails the power-down row with both mode pins high. Thresholds are read settled: each bench finds both thresholds in a coarse pass and then crosses each one at 2 mV/us. Steps of up to 10 ns in that bench moved the thresholds by 0.03 mV against 2 ns (threshold bench, extracted macro, ff_hot). The crossings of the specification's ranges (doc/crossings.rst, `make crossings` on commit ec9d38c) met every row at every crossing before the macro was drawn, with the core extracted and the other blocks as schematics.
+The macro is 302.7 by 178 um (53,881 um2) and passes DRC (Magic's full rules and the kit's KLayout deck), LVS, extraction (2,040 fF of wiring capacitance) and signoff's check of its LEF. Its wiring stays inside the plan's budgets: VCM reaches the core over about 0.97 ohm of met3 (from the layout script's squares), and OUT and OUTB gain 5.2 and 3.7 fF over the core alone. The drawn core keeps its own configuration, with an area of 44,391 um2, its wiring drawn from a track plan written out by net, and both of its planted faults caught: a tee leg drawn in series and a tee leg unit left off VCM (LVS). The macro's configuration plants one layout fault, one finger of the follower's output device left off VCM, which LVS catches. The receiver's configuration plants four more, and all are caught: each tee's shunt leg drawn from one unit instead of three, which the fitted model carries into its hysteresis; the sequencer's hold count ending one edge early, which the logic bench catches; the fail-safe down-leg hung from INP instead of INN, which the fail-safe rising-threshold row catches; and the ISO 11898 decode's NAND taking CAN on both inputs, which leaves the legs closed in power-down and fails the power-down row with both mode pins high. Thresholds are read settled: each bench finds both thresholds in a coarse pass and then crosses each one at 2 mV/us. Steps of up to 10 ns in that bench moved the thresholds by 0.03 mV against 2 ns (threshold bench, extracted macro, ff_hot). Crossing four times slower moved the hysteresis by at most 0.21% (threshold bench at tt and ff_hot, bus at -2 V, in the standard, fail-safe and ISO 11898 modes, extracted macro: one run of the slower sweep on the design of commit b480abd against the CI run on commit 36e2e65). The crossings of the specification's ranges (doc/crossings.rst, `make crossings` on commit ec9d38c) met every row at every crossing before the macro was drawn, with the core extracted and the other blocks as schematics.
 
 ## Set-up and use
 
