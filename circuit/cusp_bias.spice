@@ -26,7 +26,7 @@ XMBN2 PDH ENH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.
 
 * mode decode in the vccd domain, static, minimum devices; hvt pfets for leakage in power-down
 * fs_b = nand(FS, can_b, EN): fail-safe only with CAN low, so CAN wins
-* can_b2 = nand(CAN, EN): both modes only while enabled
+* can_nb = nand(CAN, EN): both modes only while enabled
 XMDCP can_b CAN VCCD VCCD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDCN can_b CAN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDF1P fs_b FS VCCD VCCD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

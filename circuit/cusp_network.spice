@@ -75,7 +75,7 @@ XFB7 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 * mode legs: each mode closes an up-leg from VDDA into one input node and an equal
 * down-leg from the other node to VSS, so the pair injects about VDDA/rleg into the
 * difference at every bus common mode and loads both nodes alike; rin/rleg is the
-* shift per volt of VDDA, and the narrow unit is 10.08 wide units at every corner
+* shift per volt of VDDA; the narrow unit is 10.08 wide units at tt, 9.79 at ss and 10.39 at ff
 
 * fail-safe: 27 narrow units a leg, 1.59M, -33.1 mV per volt of VDDA
 XSFU fsu FSHB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ 2 uA, its drop 0.5% of the leg at most

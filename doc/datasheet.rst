@@ -164,8 +164,10 @@ about VDDA/R into the difference whatever the bus common mode, so each mode's
 thresholds move by a resistor ratio times VDDA, as the hysteresis does. The
 legs are strings of the narrow tee-arm unit (res_high_po, w 0.35 um), drawn
 side by side with dummies, A side against B side. The shift is set by the
-ratio of the input resistor to the leg, and the narrow unit measures 10.08
-wide units at every corner and temperature.
+ratio of the input resistor to the leg. The narrow unit measures 10.08 wide
+units at tt over temperature and the resistor corners, but the process
+corners move it to 9.79 at ss and 10.39 at ff, so each shift per volt moves by
+about 3% each way from its typical value.
 
 .. list-table::
    :header-rows: 1
@@ -184,17 +186,18 @@ wide units at every corner and temperature.
      - 0
      - fail-safe
      - up into INP, down from INN, 27 units (1.59 Mohm) each
-     - -33.3 mV/V (-110 mV at 3.3 V)
+     - -33.0 mV/V at tt (-108 mV at 3.3 V)
    * - x
      - 1
      - ISO 11898
      - up into INN, down from INP, 4.2 units (248 kohm) each
-     - +212 mV/V (+700 mV at 3.3 V)
+     - +211 mV/V at tt (+698 mV at 3.3 V)
 
 FS and CAN are decoded in the VCCD domain before their level shifters: FS
 counts only while CAN is low, so CAN wins, and both count only while EN is
-high. In power-down every leg is open, and with VCCD absent the shifters read
-the standard mode. The modes may be changed while the receiver runs; RO is
+high. In power-down every leg is open. With VCCD absent a weak pull-up in
+each shifter holds its mode off, as the enable's holds the macro in
+power-down; no bench runs the modes with VCCD absent. The modes may be changed while the receiver runs; RO is
 correct within 1 us of the change.
 
 In the fail-safe mode both thresholds lie below zero, so a bus that is idle,

@@ -107,7 +107,7 @@ The macro `cusp_receiver` is 302.7 by 178 um with its origin at the lower-left c
 | VCCD | supply | 1.62 to 1.98 V | Logic supply. | met4 strap, x 273.59 to 276.59 |
 | VSS | ground | | One ground for both domains. | met4 straps, x 123.0 to 126.0 and 266.59 to 269.59 |
 
-FS and CAN are decoded in the VCCD domain before their level shifters, so CAN wins when both are high, and both count only while EN is high. With both low the receiver is in the standard mode, which every row of the specification describes. With VCCD absent the macro reads the standard mode and power-down.
+FS and CAN are decoded in the VCCD domain before their level shifters, so CAN wins when both are high, and both count only while EN is high. With both low the receiver is in the standard mode, which every row of the specification describes. With VCCD absent the macro is held in power-down, and each mode's level shifter is held off by a weak pull-up; no bench runs the modes with VCCD absent.
 
 The sequencer `cusp_wake` (CLK, RST_N, PD, EN, HOLD, READY) counts 32 cycles of the 25 MHz management clock after PD is released, then drops HOLD and raises READY. PD must be held high (or RST_N low) until VDDA is within its range. RO stays high while VDDA is absent, but a VDDA ramp after the sequencer has released RO passes through levels at which the comparator does not work, and RO can then fall.
 
