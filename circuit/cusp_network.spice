@@ -11,16 +11,44 @@ XRA7 ra6 ra7 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XRA8 ra7 ra8 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XRA9 ra8 INP VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 
-* a side: rg 6k as three strings of three units, for 0.5% ratio matching
+* a side: rg 6.2k, three strings of wide units from INP to VCM: a plain one of two
+* units, and the wide arms of the fail-safe (three units) and ISO 11898 (four units) tees
 XGA1 INP ga1 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XGA2 ga1 ga2 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XGA3 ga2 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XGA4 INP ga4 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XGA5 ga4 ga5 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XGA6 ga5 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XGA7 INP ga7 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+XGA2 ga1 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+XGA3 INP ga3 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4 $ fail-safe tee arm, 18k
+XGA4 ga3 ga4 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+XGA5 ga4 xfa VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+XGA6 INP ga6 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4 $ ISO 11898 tee arm, 24k
+XGA7 ga6 ga7 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XGA8 ga7 ga8 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XGA9 ga8 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+XGA9 ga8 xca VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+* a side: the tees' shunts to VCM, narrow units in parallel: 19 (3.2k) fail-safe, 7 (8.6k) ISO 11898
+XHA1 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA2 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA3 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA4 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA5 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA6 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA7 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA8 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA9 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA10 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA11 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA12 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA13 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA14 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA15 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA16 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA17 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA18 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHA19 xfa VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XKA1 xca VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XKA2 xca VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XKA3 xca VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XKA4 xca VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XKA5 xca VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XKA6 xca VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XKA7 xca VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
 
 * a side: rup 24k lift, four units behind the power-down switch
 XSA upa PDH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 1.8k on at tt, 7% of rup, counted in the lift
@@ -49,15 +77,44 @@ XRB7 rb6 rb7 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XRB8 rb7 rb8 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XRB9 rb8 INN VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 
+* b side: rg 6.2k, three strings of wide units from INN to VCM: a plain one of two
+* units, and the wide arms of the fail-safe (three units) and ISO 11898 (four units) tees
 XGB1 INN gb1 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XGB2 gb1 gb2 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XGB3 gb2 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XGB4 INN gb4 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XGB5 gb4 gb5 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XGB6 gb5 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XGB7 INN gb7 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+XGB2 gb1 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+XGB3 INN gb3 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4 $ fail-safe tee arm, 18k
+XGB4 gb3 gb4 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+XGB5 gb4 xfb VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+XGB6 INN gb6 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4 $ ISO 11898 tee arm, 24k
+XGB7 gb6 gb7 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XGB8 gb7 gb8 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-XGB9 gb8 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+XGB9 gb8 xcb VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
+* b side: the tees' shunts to VCM, narrow units in parallel: 19 (3.2k) fail-safe, 7 (8.6k) ISO 11898
+XHB1 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB2 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB3 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB4 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB5 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB6 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB7 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB8 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB9 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB10 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB11 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB12 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB13 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB14 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB15 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB16 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB17 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB18 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XHB19 xfb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XKB1 xcb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XKB2 xcb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XKB3 xcb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XKB4 xcb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XKB5 xcb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XKB6 xcb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XKB7 xcb VCM VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
 
 XSB upb PDH VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ as xsa
 XUB1 upb ub1 VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
@@ -72,90 +129,32 @@ XFB4 fb3 INN VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
 XFB5 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XFB6 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XFB7 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-* mode legs: each mode closes an up-leg from VDDA into one input node and an equal
-* down-leg from the other node to VSS, so the pair injects about VDDA/rleg into the
-* difference at every bus common mode and loads both nodes alike; rin/rleg is the
-* shift per volt of VDDA; the narrow unit is 10.08 wide units at tt, 9.79 at ss and 10.39 at ff
+* mode legs: each mode drives the shunt node of a tee from VDDA on one side and to VSS
+* on the other, through a leg of narrow units behind a switch. The legs' pull divides
+* between the tee's narrow shunt and its wide arm, so the current into the input node
+* is VDDA / (r3 + r1 + r1 r3 / r2), with r1 the leg, r2 the shunt and r3 the arm. The
+* r1 r3 / r2 term, narrow over narrow times wide, is most of it, so the shift per volt
+* of VDDA, rin over that sum, holds where the kit's process corners move the narrow
+* unit about 3% against the wide one; r1 alone, 15% of the sum for fail-safe and 23%
+* for ISO 11898, carries that move. Up on one side and down on the other inject about
+* VDDA / sum into the difference at every bus common mode, and the two tees load both
+* input nodes alike. The legs' currents meet in VCM and cancel there.
 
-* fail-safe: 27 narrow units a leg, 1.59M, -33.1 mV per volt of VDDA
-XSFU fsu FSHB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ 2 uA, its drop 0.5% of the leg at most
+* fail-safe: up into the a tee, down from the b tee; r1 four units (242k), -33.1 mV per volt of VDDA, 7 uA a leg
+XSFU fsu FSHB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2 $ about 0.4% of r1 on
 XFU1 fsu fsu1 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
 XFU2 fsu1 fsu2 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
 XFU3 fsu2 fsu3 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU4 fsu3 fsu4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU5 fsu4 fsu5 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU6 fsu5 fsu6 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU7 fsu6 fsu7 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU8 fsu7 fsu8 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU9 fsu8 fsu9 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU10 fsu9 fsu10 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU11 fsu10 fsu11 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU12 fsu11 fsu12 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU13 fsu12 fsu13 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU14 fsu13 fsu14 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU15 fsu14 fsu15 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU16 fsu15 fsu16 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU17 fsu16 fsu17 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU18 fsu17 fsu18 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU19 fsu18 fsu19 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU20 fsu19 fsu20 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU21 fsu20 fsu21 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU22 fsu21 fsu22 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU23 fsu22 fsu23 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU24 fsu23 fsu24 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU25 fsu24 fsu25 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU26 fsu25 fsu26 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFU27 fsu26 INP VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD1 INN fsd1 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD2 fsd1 fsd2 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD3 fsd2 fsd3 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD4 fsd3 fsd4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD5 fsd4 fsd5 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD6 fsd5 fsd6 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD7 fsd6 fsd7 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD8 fsd7 fsd8 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD9 fsd8 fsd9 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD10 fsd9 fsd10 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD11 fsd10 fsd11 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD12 fsd11 fsd12 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD13 fsd12 fsd13 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD14 fsd13 fsd14 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD15 fsd14 fsd15 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD16 fsd15 fsd16 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD17 fsd16 fsd17 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD18 fsd17 fsd18 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD19 fsd18 fsd19 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD20 fsd19 fsd20 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD21 fsd20 fsd21 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD22 fsd21 fsd22 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD23 fsd22 fsd23 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD24 fsd23 fsd24 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD25 fsd24 fsd25 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD26 fsd25 fsd26 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XFD27 fsd26 fsd VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XSFD fsd FSH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ as xsfu
+XFU4 fsu3 xfa VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD1 xfb fsd3 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD2 fsd3 fsd2 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD3 fsd2 fsd1 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XFD4 fsd1 fsd VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XSFD fsd FSH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ as xsfu
 
-* iso 11898: four narrow units in series and five in parallel, 4.2 units a leg,
-* 248k, +213 mV per volt of VDDA; the parallel five sit at the switch, so an opened
-* leg hangs from its node behind 59k
-XSCU cnu CANHB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 13 uA, about 0.7% of the leg
-XCU1 cnu cu4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCU2 cnu cu4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCU3 cnu cu4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCU4 cnu cu4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCU5 cnu cu4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCU6 cu4 cu3 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCU7 cu3 cu2 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCU8 cu2 cu1 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCU9 cu1 INN VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCD1 INP cd1 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCD2 cd1 cd2 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCD3 cd2 cd3 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCD4 cd3 cd4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCD5 cd4 cnd VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCD6 cd4 cnd VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCD7 cd4 cnd VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCD8 cd4 cnd VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XCD9 cd4 cnd VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
-XSCD cnd CANH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ about the drop of xscu
+* ISO 11898: up into the b tee, down from the a tee; r1 one unit (60k), +212 mV per volt of VDDA, 24 uA a leg
+XSCU cnu CANHB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ about 1% of r1 on
+XCU1 cnu xcb VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XCD1 xca cnd VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
+XSCD cnd CANH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ as xscu
 .ends

@@ -369,11 +369,28 @@ corners' own headers (an operating point of one unit of each). That 6.1%
 spread nearly fills the budget's 6.2% band, and the switches' on-resistance
 adds to it, so no centring of these legs meets the budget at every corner.
 
-Attempt 1 (this design): 27 narrow units a fail-safe leg and 4.2 an ISO 11898
-leg, centred at tt. The corners span -33.97 to -31.98 mV/V and 204.9 to
-217.9 mV/V. The thresholds themselves keep their margin: fail-safe rising at
-most -78.6 mV and falling at least -137.7 mV, ISO 11898 falling at least
-630.1 mV and rising at most 762.9 mV, at every corner and common mode. Legs
-that follow the input resistor's width (about 42 wide units an ISO 11898 leg)
-or part of the input resistor drawn from the narrow unit are the next
-attempts.
+Attempt 1: 27 narrow units a fail-safe leg and 4.2 an ISO 11898 leg, straight
+into the input nodes, centred at tt. The corners span -33.97 to -31.98 mV/V
+and 204.9 to 217.9 mV/V. The thresholds themselves kept their margin at every
+corner and common mode.
+
+Legs of the 0.69 um unit would have cut the spread to 2.5% (its ratio to the
+wide unit is 4.73 at ss and 4.84 at ff), but a fail-safe leg would take 56 of
+them, over twice the array width. Wide legs would take over 100 units. Narrow
+units in the input resistor would have spoiled its matching, which the common
+mode rejection rests on.
+
+Attempt 2 (this design): each mode now drives the shunt node of a tee. Two of
+the three strings of rg on each side became the wide arms of a fail-safe tee
+(three units) and an ISO 11898 tee (four units), each with a shunt of narrow
+units in parallel to VCM (19 and 7). The leg, four narrow units (fail-safe)
+or one (ISO 11898), pulls the shunt node, and the current into the input node
+is VDDA / (r3 + r1 + r1 r3 / r2). Its largest term is narrow over narrow
+times wide, so the narrow unit's move only reaches the shift through r1
+alone, 15% and 23% of the sum. An analysis of the network alone (its
+operating point at the four corners, with the comparator's output held in
+each state) gave the same shifts as the transistors' settled thresholds to
+0.01 mV/V, and was the design loop. On the extracted macro (model_modes bench,
+private runs at each corner) the shifts read -32.91 to -33.23 mV/V and 210.6
+to 214.1 mV/V, inside both budgets. The array takes 64 narrow units instead
+of 74, and rg keeps its nine wide units a side.

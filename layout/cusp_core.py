@@ -114,7 +114,7 @@ def variants():
     return {
         "rin_rup": wide, "rg_tee": long_wide, "arms": resistor(0.35, 59.8, 11),
         "loads1": resistor(2.85, 51.4, 8), "loads2": resistor(2.85, 51.4, 14), "load_tail1": resistor(2.85, 17, 4), "load_tail2": resistor(2.85, 25, 4),
-        "replica": resistor(0.69, 48, 6), "modes": resistor(0.35, 59.8, 74),
+        "replica": resistor(0.69, 48, 6), "modes": resistor(0.35, 59.8, 64),
         "n_m12": transistor("n", 12, 1.5, 3), "n_m34": transistor("n", 4, 1, 2),
         "n_mirror": transistor("n", 5, 1, 1), "n_tail": transistor("n", 5, 1, 4), "n_hold": transistor("n", 1, 0.5, 1),
         "n_bazes": transistor("n", 5, 0.5, 1), "p_bazes": transistor("p", 5, 0.5, 2),
@@ -122,45 +122,50 @@ def variants():
         "p_w20": transistor("p", 5, 0.5, 4), "p_w40": transistor("p", 5, 0.5, 8),
         "n_w2": transistor("n", 2, 0.5, 1), "n_w1": transistor("n", 1, 0.5, 1), "p_w1": transistor("p", 1, 0.5, 1),
         "p_w2": transistor("p", 2, 0.5, 1), "p_w4": transistor("p", 4, 0.5, 1),
-        "p_w6": transistor("p", 3, 0.5, 2), "p_w8": transistor("p", 4, 0.5, 2),
+        "p_w6": transistor("p", 3, 0.5, 2), "p_w8": transistor("p", 4, 0.5, 2), "p_w12": transistor("p", 6, 0.5, 2),
+        "n_w4": transistor("n", 4, 0.5, 1), "n_w6": transistor("n", 6, 0.5, 1),
     }
 
 
 def bands(cells):
     rail = ("VSS", "VSS")
+    # right of the VSS riser the network's channels give their inner tracks to the tee nodes and VCM,
+    # so the dummies there are tied to VCM, which runs on both sides of the band
+    tied = ("VCM", "VCM")
 
-    def interleave(a, b):
-        return [rail, *(unit for both in zip(a, b) for unit in both), rail]
+    def interleave(a, b, ends=(rail, rail)):
+        return [ends[0], *(unit for both in zip(a, b) for unit in both), ends[1]]
 
     # network, a against b, with the bus pins at the bottom edge
     sides = (("a", "A", "INP"), ("b", "B", "INN"))
     rin = [chain([pin, *(f"r{s}{k}" for k in range(1, 9)), inp], False) for s, pin, inp in sides]
     rup = [chain([inp, f"u{s}3", f"u{s}2", f"u{s}1", f"up{s}"]) for s, _, inp in sides]
-    rg = [sum((chain([inp, f"g{s}{k}", f"g{s}{k + 1}", "VCM"]) for k in (1, 4, 7)), [])
-          for s, _, inp in sides]
+    rg = [chain([inp, f"g{s}1", "VCM"]) + chain([inp, f"g{s}3", f"g{s}4", f"xf{s}"])
+          + chain([inp, f"g{s}6", f"g{s}7", f"g{s}8", f"xc{s}"]) for s, _, inp in sides]
     legs = [[(tee, "VCM")] * 3 for tee in ("teea", "teeb")]
     # a dummy keeps the tee arms' stubs away from the input arms' stubs
     arms = [chain(["OUT", "fa1", "teea", "fa3", "INP"]), chain(["OUTB", "fb1", "teeb", "fb3", "INN"])]
     arms = interleave(arms[0][:3], arms[1][:3])[:-1] + interleave(arms[0][3:], arms[1][3:])
 
-    # mode legs, a side against b side
+    # mode legs and tee shunts, a side against b side
     # each unit sits beside the other side's unit in the same place of its string, with the switch
-    # ends at the bottom and the input ends at the top
-    failsafe = [chain(["fsu", *(f"fsu{k}" for k in range(1, 27)), "INP"], False),
-                chain(["fsd", *(f"fsd{k}" for k in range(26, 0, -1)), "INN"], False)]
-    iso = [[("cd4", "cnd")] * 5 + chain(["cd4", "cd3", "cd2", "cd1", "INP"]),
-           [("cu4", "cnu")] * 5 + chain(["cu4", "cu3", "cu2", "cu1", "INN"])]
+    # ends at the bottom left and the shunt nodes running on to the tee arms in rg_tee
+    failsafe = [chain(["fsu", "fsu1", "fsu2", "fsu3", "xfa"], False),
+                chain(["fsd", "fsd1", "fsd2", "fsd3", "xfb"], False)]
+    iso = [[("xca", "cnd")], [("xcb", "cnu")]]
+    shunts = [[("VCM", f"xf{s}")] * 19 + [(f"xc{s}", "VCM")] * 7 for s in "ab"]
     network = [array(cells["rin_rup"], interleave(rin[0] + rup[0], rin[1] + rup[1])),
                array(cells["arms"], arms),
-               array(cells["modes"], interleave(failsafe[0] + iso[0], failsafe[1] + iso[1])),
-               array(cells["rg_tee"], interleave(rg[0] + legs[0], rg[1] + legs[1]))]
+               array(cells["modes"], interleave(iso[0] + failsafe[0] + shunts[0], iso[1] + failsafe[1] + shunts[1],
+                                                (rail, tied))),
+               array(cells["rg_tee"], interleave(rg[0] + legs[0], rg[1] + legs[1], (tied, tied)))]
 
     # preamp and comparator transistors
     transistors = [
         group("switches", "p", [("p_w4", ("upa", "PDH", "VDDA")), ("p_w2", ("rtop", "PDH", "VDDA")),
-                                ("p_w4", ("upb", "PDH", "VDDA")), ("p_w1", ("fsu", "FSHB", "VDDA")),
-                                ("p_w4", ("cnu", "CANHB", "VDDA"))], cells),
-        group("mode_switches", "n", [("n_w1", ("fsd", "FSH", "VSS")), ("n_w2", ("cnd", "CANH", "VSS"))], cells),
+                                ("p_w4", ("upb", "PDH", "VDDA")), ("p_w12", ("cnu", "CANHB", "VDDA")),
+                                ("p_w8", ("fsu", "FSHB", "VDDA"))], cells),
+        group("mode_switches", "n", [("n_w6", ("cnd", "CANH", "VSS")), ("n_w4", ("fsd", "FSH", "VSS"))], cells),
         group("tails", "n", [("n_hold", ("NBP", "PDH", "VSS")), ("n_mirror", ("NBP", "NBP", "VSS")),
                              ("n_tail", ("T1", "NBP", "VSS")), ("n_tail", ("T2", "NBP", "VSS"))], cells, flip=True),
         group("stage1", "n", pair("n_m12", "n", ("D1P", "INP", "T1"), ("D1N", "INN", "T1")), cells, flip=True),
@@ -230,11 +235,11 @@ PLAN = """
 net      riser   network      transistors  loads
                  down  up     down  up     down  up
 
-VSS      123.5   0     0      4     1      1     0
+VSS      107     0     0      4     1      1     0
 VDDA     132.5   -     -      0     1      0     1
 A        -       1     -      -     -      -     -
 B        -       1     -      -     -      -     -
-VCM      -       1     -      -     -      -     -
+VCM      164     0     0      -     -      -     -
 PDH      24.5    -     -      6     0      -     -
 ENH      -       -     -      -     3      -     -
 FSH      -       -     -      -     1      -     -
@@ -250,13 +255,15 @@ teea     -       -     1      -     -      -     -
 teeb     -       -     2      -     -      -     -
 INP      -       -     6      -     -      -     -
 INN      -       -     8      -     -      -     -
+xfa      -       1     -      -     -      -     -
+xfb      -       2     -      -     -      -     -
+xca      -       -     3      -     -      -     -
+xcb      -       -     4      -     -      -     -
 
-fsu      8.5     2     -      3     -      -     -
-fsd      16.5    1     -      5     -      -     -
-cnu      113.5   2     -      3     -      -     -
-cnd      114.5   1     -      5     -      -     -
-cu4      -       -     4      -     -      -     -
-cd4      -       -     3      -     -      -     -
+cnu      8.5     2     -      3     -      -     -
+cnd      17.5    1     -      5     -      -     -
+fsu      112.5   1     -      3     -      -     -
+fsd      113.5   2     -      5     -      -     -
 
 rtop     4.5     -     -      2     -      0     -
 NBP      25.5    -     -      7     2      0     -
@@ -285,6 +292,9 @@ no1      -       -     -      2     -      -     -
 
 # vss tracks below, between and above the quiet nets
 SHIELDS = {(0, "up"): (5, 7, 9), (1, "up"): (7, 9, 11)}
+
+# the macro feeds VCM along its track under the network, so VCM is named there and not on its riser
+NAMED_ON_TRACK = {"VCM": (0, "down")}
 
 
 def plan():
@@ -422,10 +432,10 @@ def draw(rows, top):
     # a point on each net's wiring; the ports are labelled there
     points = {}
     for net, found in channels.items():
-        if net in slots:
+        if net in slots and net not in NAMED_ON_TRACK:
             points[net] = ("met3", slots[net], snap(min(heights[net])))
         else:
-            (band, side), _ = next(iter(found.items()))
+            band, side = NAMED_ON_TRACK.get(net) or next(iter(found))
             number, left, _ = assigned[(band, side), net]
             points[net] = ("met2", snap(left + 0.4), snap(track_y(band, side, number)))
     for net in PORTS:

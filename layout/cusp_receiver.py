@@ -94,6 +94,16 @@ class Placed:
         pick = {"left": lambda b: b[1], "right": lambda b: -b[3], "bottom": lambda b: b[2], "top": lambda b: -b[4]}
         return min(boxes, key=pick[edge]) if edge else boxes[0]
 
+    def centres(self, layer):
+        """The centre of each of the cell's own shapes on layer, in the macro's coordinates."""
+        found = []
+        for polygon in self.cell.polygons:
+            if (polygon.layer, polygon.datatype) == layer:
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                _, left, bottom, right, upper = self.place((layer, x0, y0, x1, y1))
+                found.append(((left + right) / 2, (bottom + upper) / 2))
+        return found
+
     def shape(self, layer, x, y):
         """The largest of the cell's own shapes on layer under the point (x, y) of the macro."""
         ox, oy = self.origin
@@ -170,23 +180,26 @@ def draw(tops, top, points):
         return [box4 for _, *box4 in cell.pads[net]]
 
     # vcm: the follower's plane to the core's bottom track, on met3 under the core's edge, with
-    # via2 cuts along the track
+    # via2 cuts along the track. A cut is left out beside the core's own cut under its VCM riser
     _, track_x0, track_y0, track_x1, track_y1 = core.pad("VCM")
     plane = follower.pad("VCM", "bottom")
     bar_y0, bar_y1 = plane[2], track_y1 + 0.1
     box(top, M3, track_x0, bar_y0, plane[1] + 1.0, bar_y1)
+    track_y = (track_y0 + track_y1) / 2
+    landed = [x for x, y in core.centres(VIA2) if track_x0 < x < track_x1 and abs(y - track_y) < 0.1]
     cuts = 0
     x = track_x0 + 0.5
     while x + 0.5 < track_x1:
-        box(top, VIA2, x - 0.1, (track_y0 + track_y1) / 2 - 0.1, x + 0.1, (track_y0 + track_y1) / 2 + 0.1)
-        cuts += 1
+        if all(abs(x - other) > 0.45 for other in landed):
+            box(top, VIA2, x - 0.1, track_y - 0.1, x + 0.1, track_y + 0.1)
+            cuts += 1
         x += 2.0
     squares = (plane[1] - track_x0) / (bar_y1 - bar_y0)
     resistance = squares * SHEET[M3] + VIA2_CUT / cuts
     name(top, M3, "VCM", (track_x0 + plane[1]) / 2, (bar_y0 + bar_y1) / 2)
 
     # bus pins: the core's A and B heads step left and run down to the macro's edge on met2. The
-    # step keeps B off the fail-safe leg's track, which passes under its head; A steps alike, so
+    # step keeps B off the ISO 11898 leg's track, which passes under its head; A steps alike, so
     # that the two pins load the bus the same
     for net in ("A", "B"):
         _, x0, y0, x1, y1 = core.pad(net)
@@ -288,15 +301,18 @@ def draw(tops, top, points):
     vdda_x = centre(riser)[0] - STRAP / 2
     strap(top, "VDDA", vdda_x, [(riser[1], riser[2] + 0.5, riser[3], riser[4] - 0.5)])
 
-    # the core's supplies meet the column on met3 bars from the follower's lower rails, over the
-    # network's resistor bodies, where the core has no met3: VSS ends on the core's riser and
-    # VDDA, whose riser stops higher up, under its strap
-    for net, x in (("VSS", riser_vss[1]), ("VDDA", vdda_x)):
+    # the core's supplies meet the column on met2 bars from the follower's lower rails, across the
+    # network's resistor bodies, where the core has no met2 and its mode-leg and VCM risers cross
+    # on met3. VSS ends on the core's riser and VDDA, whose riser stops higher up, under its strap.
+    # The cuts into the rails sit 0.9 um in, clear of the follower's own via stack at its VSS rail
+    ends = {"VSS": (riser_vss[1], riser_vss[3], M3), "VDDA": (vdda_x, vdda_x + STRAP, M4)}
+    for net, (left, right, metal) in ends.items():
         x0, y0, x1, y1 = min(rail(follower, net), key=lambda b: b[1])
         middle = (y0 + y1) / 2
-        box(top, M3, x, middle - 1.0, x0 + 0.5, middle + 1.0)
-        name(top, M3, net, (x + x0) / 2, middle)
-    vias(top, vdda_x, middle - 1.0, vdda_x + STRAP, middle + 1.0, M3, M4)
+        box(top, M2, left, middle - 1.0, x0 + 1.5, middle + 1.0)
+        vias(top, left, middle - 1.0, right, middle + 1.0, M2, metal)
+        vias(top, x0 + 0.9, middle - 1.0, x0 + 1.5, middle + 1.0, M2, M3)
+        name(top, M2, net, (left + x0) / 2, middle)
 
     column = follower.left + 1.5
     bars = {}
