@@ -135,8 +135,8 @@ The table gives the least, typical and largest value of each figure over the
 four sign-off corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and
 capacitors high), ss_hot (3.0 V, 105 C, high) and ff_hot (3.6 V, 105 C, low),
 with VCCD at 1.8, 1.62 and 1.98 V. Typical is the mean of the tt values. Every
-figure comes from the CI run on commit b480abd (`.ci/run` in a fresh clone,
-2714 s on 8 cores). In that run the whole macro (core, follower, bias and
+figure comes from the CI run on commit 4dae23f (`.ci/run` in a fresh clone,
+1039 s on 8 cores). In that run the whole macro (core, follower, bias and
 output stage with the wiring between them) is simulated from its Magic
 extraction (capacitance only). The sequencer's kit cells and the RO load
 buffer are the kit's SPICE netlists. The three model rows come from the
@@ -157,17 +157,19 @@ specification's +/-200 mV.
 Operating modes
 ---------------
 
-Two static VCCD-domain pins move the decision point. Each mode closes a
-matched pair of switched legs in the network: an up-leg from VDDA into one
-input node and an equal down-leg from the other node to VSS. The pair injects
-about VDDA/R into the difference whatever the bus common mode, so each mode's
-thresholds move by a resistor ratio times VDDA, as the hysteresis does. The
-legs are strings of the narrow tee-arm unit (res_high_po, w 0.35 um), drawn
-side by side with dummies, A side against B side. The shift is set by the
-ratio of the input resistor to the leg. The narrow unit measures 10.08 wide
-units at tt over temperature and the resistor corners, but the process
-corners move it to 9.79 at ss and 10.39 at ff, so each shift per volt moves by
-about 3% each way from its typical value.
+Two static VCCD-domain pins move the decision point. Each mode drives the
+shunt nodes of two tees in the network: a leg from VDDA pulls one tee's shunt
+node up and a leg to VSS pulls the other tee's shunt node down. Each tee is one
+of the three strings of Rg, a wide arm from the input node to the shunt node
+and a shunt of narrow units in parallel to VCM, so both input nodes carry the
+same load in every mode. The pair injects about VDDA/R into the difference
+whatever the bus common mode, so each mode's thresholds move by a resistor
+ratio times VDDA, as the hysteresis does. The current that reaches an input
+node is VDDA / (r3 + r1 + r1 r3 / r2), with r1 the leg, r2 the shunt and r3 the
+arm. Its largest term is narrow over narrow times wide, so the shift per volt
+follows the input resistor's wide unit, and the process corners, which move
+the narrow unit about 3% against the wide one, reach it only through r1. The
+legs and shunts are drawn side by side with dummies, A side against B side.
 
 .. list-table::
    :header-rows: 1
@@ -185,13 +187,13 @@ about 3% each way from its typical value.
    * - 1
      - 0
      - fail-safe
-     - up into INP, down from INN, 27 units (1.59 Mohm) each
-     - -33.0 mV/V at tt (-108 mV at 3.3 V)
+     - up into the INP tee, down from the INN tee; legs of four narrow units (242 kohm), tees of 18 kohm and 3.2 kohm
+     - -33.1 mV/V at tt (-109 mV at 3.3 V)
    * - x
      - 1
      - ISO 11898
-     - up into INN, down from INP, 4.2 units (248 kohm) each
-     - +211 mV/V at tt (+698 mV at 3.3 V)
+     - up into the INN tee, down from the INP tee; legs of one narrow unit (60 kohm), tees of 24 kohm and 8.6 kohm
+     - +212 mV/V at tt (+701 mV at 3.3 V)
 
 FS and CAN are decoded in the VCCD domain before their level shifters: FS
 counts only while CAN is low, so CAN wins, and both count only while EN is
@@ -251,10 +253,11 @@ Wake timing
    * - RO correct, bus low
      - 1.33 us at every corner
 
-These times come from the wake bench in the CI run on commit b480abd, at the
-four corners, with the whole macro extracted and the synthesised sequencer at
-transistor level. With the bus high through the wake, RO never dips (same
-run, every corner).
+The EN and HOLD times follow from the sequencer's count of 25 MHz clock
+edges. The time to a correct bit on RO comes from the wake bench in the CI run
+on commit 4dae23f, at the four corners, with the whole macro extracted and the
+synthesised sequencer at transistor level (1.330 to 1.331 us). With the bus
+high through the wake, RO never dips (same run, every corner).
 
 Sequencer
 ---------
@@ -267,13 +270,13 @@ stopped before EN and during the count. In each it checks the edge on which
 EN, HOLD and READY move, that RO stays high until HOLD falls, and that RO
 follows the bus afterwards. A reset test in Icarus fails on any unknown on EN,
 HOLD or READY after reset by PD or by RST_N, and on any unknown counter bit
-once EN is high. Both read zero failures in the CI run on commit b480abd, and a copy of the
+once EN is high. Both read zero failures in the CI run on commit 4dae23f, and a copy of the
 sequencer whose hold count ends one edge early fails the logic bench.
 
 The sequencer goes through the stock OpenROAD flow on sky130hd (``flow/``) at
 40 ns, with the kit's ss library at 1.60 V and -40 C as the slow corner, its
 ff library at 1.95 V and -40 C as the fast corner, and a 5% derate. The
-figures below come from the flow bench in the CI run on commit b480abd, on the
+figures below come from the flow bench in the CI run on commit 4dae23f, on the
 routed block.
 
 .. list-table::
@@ -333,7 +336,7 @@ stage's steepness is fitted to RO's 10-90% edge on the same step. The model
 and the transistors then run the delay bench's drive (+/-1.5 V, 25 Mb/s) at
 bus common modes of -2 V and 7 V. The table gives the slower edge of both
 runs, the largest error of any edge, and RO's mean 10-90% edge on the fit's
-step. Its figures come from the model bench in the CI run on commit b480abd:
+step. Its figures come from the model bench in the CI run on commit 4dae23f:
 the transistor columns from the extracted macro, the model columns from the
 model fitted in that run.
 
@@ -347,27 +350,27 @@ model fitted in that run.
      - RO edge, transistors and model (ns)
      - Model hysteresis
    * - tt
-     - 9.94
-     - 10.33
-     - 7.74 %
+     - 9.93
+     - 9.91
+     - 3.02 %
      - 0.074, 0.074
      - 47.3 mV
    * - ss_cold
-     - 11.66
-     - 12.23
-     - 8.39 %
+     - 11.61
+     - 11.72
+     - 3.53 %
      - 0.106, 0.106
      - 46.0 mV
    * - ss_hot
-     - 12.97
-     - 13.27
-     - 6.24 %
+     - 12.95
+     - 12.69
+     - 1.98 %
      - 0.103, 0.103
      - 45.5 mV
    * - ff_hot
      - 8.68
-     - 9.02
-     - 7.69 %
+     - 8.64
+     - 2.86 %
      - 0.069, 0.069
      - 46.8 mV
 
@@ -387,38 +390,37 @@ triangle. The table gives both, in mV, from the same CI run.
      - Worst difference
    * - tt
      - +23.9, -22.8 / +23.6, -23.6
-     - -84.9, -131.6 / -85.3, -132.5
-     - +721.7, +675.0 / +721.4, +674.1
-     - 0.88
+     - -85.3, -131.9 / -85.6, -132.9
+     - +724.9, +678.2 / +724.7, +677.4
+     - 0.91
    * - ss_cold
      - +22.8, -22.3 / +23.0, -23.0
-     - -79.1, -124.2 / -79.0, -124.9
-     - +676.5, +631.4 / +676.6, +630.8
-     - 0.74
+     - -76.9, -122.0 / -76.8, -122.6
+     - +665.1, +620.1 / +665.3, +619.4
+     - 0.73
    * - ss_hot
      - +23.1, -21.8 / +22.8, -22.8
-     - -78.7, -123.5 / -79.0, -124.5
-     - +675.2, +630.3 / +674.9, +629.4
-     - 1.00
+     - -76.5, -121.4 / -76.9, -122.4
+     - +663.7, +618.9 / +663.4, +618.0
+     - 1.02
    * - ff_hot
      - +25.1, -22.5 / +23.4, -23.4
-     - -90.0, -137.6 / -91.8, -138.5
-     - +762.7, +715.2 / +761.0, +714.3
-     - 1.73
+     - -93.4, -141.0 / -95.1, -141.9
+     - +783.1, +735.6 / +781.5, +734.8
+     - 1.72
 
 On 2032 bits of PRBS-7 at 25 Mb/s and +/-0.3 V, with the bus at -2 V and 7 V,
-the model's data-dependent jitter is 0.0028 ns peak to peak at tt. The model
+the model's data-dependent jitter is 0.0008 ns peak to peak at tt. The model
 has no difference between its rising and falling paths, so this figure leaves
-out the transistors' pulse-width distortion (at most 0.492 ns). For the same
-reason the model runs 0.3 to 0.6 ns slower than the transistors on their
-slower edge.
+out the transistors' pulse-width distortion (at most 0.451 ns). On the slower
+edge the model lies within 0.26 ns of the transistors at every corner.
 
 Typical curves
 --------------
 
 Every plot is drawn by tools/datasheet.py (``make datasheet``) from the CI run
-on commit b480abd, except the delay against amplitude, which comes from the
-delay sweep ``make delay_curve`` run on the same design. Each plot names its
+on commit 4dae23f, except the delay against amplitude, which comes from the
+delay sweep ``make delay_curve`` run on the same commit. Each plot names its
 run.
 
 .. figure:: plots/mode_transfer.png
@@ -479,7 +481,7 @@ present and EN high or low, each in the standard, fail-safe and ISO 11898
 modes and with both mode pins high. No device is past its rating (thick oxide 5.5 V
 from gate to source, drain or bulk and 10.5 V from drain to source, thin oxide
 1.98 V) at any corner. The largest thick-oxide stress is 3.77 V at ff_hot, and
-the thin-oxide devices see no more than VCCD (CI run on commit b480abd, 213
+the thin-oxide devices see no more than VCCD (CI run on commit 4dae23f, 215
 devices of the extracted macro).
 
 Layout
@@ -508,39 +510,39 @@ vias on. build/layout/cusp_receiver.lef is its abstract, written by Magic.
    * - HOLD
      - top
      - met3
-     - 206.015 to 206.915
+     - 207.595 to 208.495
    * - RO
      - top
      - met3
-     - 211.845 to 212.745
+     - 213.425 to 214.325
    * - IBIAS
      - top
      - met3
-     - 266.09 to 267.09
+     - 257.79 to 258.79
    * - EN
      - top
      - met3
-     - 267.39 to 268.39
+     - 259.09 to 260.09
    * - FS
      - top
      - met3
-     - 268.69 to 269.69
+     - 260.39 to 261.39
    * - CAN
      - top
      - met3
-     - 269.99 to 270.99
+     - 261.69 to 262.69
    * - VSS
      - strap, full height
      - met4
-     - 123.0 to 126.0 and 266.59 to 269.59
+     - 106.5 to 109.5 and 258.29 to 261.29
    * - VDDA
      - strap, full height
      - met4
-     - 132.0 to 135.0 and 270.09 to 273.09
+     - 132.0 to 135.0 and 261.79 to 264.79
    * - VCCD
      - strap, full height
      - met4
-     - 273.59 to 276.59
+     - 265.29 to 268.29
 
 The core fills the left of the macro with the bus pins under its input
 network. The VCM follower sits beside the core's VCM end at the bottom right
@@ -553,17 +555,14 @@ by net. The mode nets from the bias block reach the core's mode switches
 through a five-track met2 channel above the core.
 
 The wiring between the cells stays inside its budgets: VCM reaches the core
-over 0.97 ohm of met3 (sheet resistance times squares, from the layout
+over 1.13 ohm of met3 (sheet resistance times squares, from the layout
 script), and OUT and OUTB gain 5.2 and 3.7 fF over the core alone.
 The whole macro passes Magic's DRC, the kit's KLayout DRC, LVS and
-signoff's check of its LEF, and its extraction holds 2,040 fF of wiring
-capacitance. The delay on the whole extraction is 13.03 ns at ss_hot in the
-standard mode, against 12.63 ns before the mode legs were drawn (CI runs on
-commits b480abd and 43db878). The opened legs cost 0.13 ns of that on the
-schematic at ss_hot (9.51 against 9.38 ns with the legs left out, delay
-bench, 7 V common mode). The rest comes from the redrawn core's longer wiring
-and the delay bench's coarser time step, which moved the delay by up to
-0.06 ns.
+signoff's check of its LEF, and its extraction holds 2,064 fF of wiring
+capacitance (CI run on commit 4dae23f). The delay on the whole extraction is
+13.01 ns at ss_hot in the standard mode. The opened mode legs cost 0.05 ns of
+delay on the schematic at ss_hot (9.42 against 9.37 ns with the legs and their
+switches left out and the tees kept, delay bench, 7 V common mode).
 
 .. figure:: plots/macro_layout.png
 

@@ -162,8 +162,8 @@ The last column names the run that covers the case. A project row is a ``[[spec]
      - None needed against the specification. The datasheet gives the delay
        against differential amplitude.
      - The datasheet's curve of delay against amplitude (``make delay_curve``
-       on the design of commit b480abd): 17.7 ns at +/-0.2 V and 13.0 ns at
-       +/-1.5 V at ss_hot.
+       on commit 4dae23f): 17.6 ns at +/-0.2 V and 13.0 ns at +/-1.5 V at
+       ss_hot.
    * - R8
      - The model's RO edge took about 3 ns from 10% to 90%, where the
        transistors switch in 0.05 to 0.07 ns, although the 50% delay fitted.
@@ -197,10 +197,10 @@ The last column names the run that covers the case. A project row is a ``[[spec]
        fail-safe rising limit (-20 mV) and the ISO 11898 falling limit
        (+500 mV).
      - serious
-     - Each mode closes a matched pair: an up-leg from VDDA into one node
-       and an equal down-leg from the other node to VSS. The pair injects
-       (VDDA - Vinp + Vinn)/R, about VDDA/R at every common mode, and loads
-       both nodes alike.
+     - Each mode closes a matched pair: an up-leg from VDDA toward one
+       node and an equal down-leg from the other node to VSS, each through
+       a tee (P4). The pair injects about VDDA/R at every common mode, and
+       loads both nodes alike.
      - The mode threshold rows at VCM -2, 2.5 and 7 V at every corner.
    * - P2
      - A shift set by a resistor ratio moves 9.1% over VDDA 3.0 to 3.6 V, so
@@ -224,9 +224,13 @@ The last column names the run that covers the case. A project row is a ``[[spec]
        32,000 um2 with 2.5 pF, and an opened leg's stub would drain into its
        node for microseconds after a mode change or a wake.
      - serious
-     - Legs of the narrow tee-arm unit (w 0.35 um, about 59k, 9 fF): 27
-       units a fail-safe leg and 4.2 units an ISO 11898 leg (four in series
-       and five in parallel at the switch end).
+     - Each mode drives the shunt nodes of two tees instead of the input
+       nodes. Two of the three strings of Rg on each side are the tees' wide
+       arms (three and four units), with shunts of narrow units (w 0.35 um)
+       in parallel to VCM. A fail-safe leg is four narrow units and an
+       ISO 11898 leg one, so an opened leg hangs from a 3 to 9 kohm node
+       rather than from the input node, and the narrow unit's move over the
+       process corners reaches the shift only through the leg.
      - Project row mode_change; the delay rows in the standard mode.
    * - P5
      - Mismatch runs of two more modes at three common modes would add about

@@ -390,7 +390,7 @@ times wide, so the narrow unit's move only reaches the shift through r1
 alone, 15% and 23% of the sum. An analysis of the network alone (its
 operating point at the four corners, with the comparator's output held in
 each state) gave the same shifts as the transistors' settled thresholds to
-0.01 mV/V, and was the design loop. On the extracted macro (model_modes bench,
-private runs at each corner) the shifts read -32.91 to -33.23 mV/V and 210.6
-to 214.1 mV/V, inside both budgets. The array takes 64 narrow units instead
+0.01 mV/V, and was the design loop. On the extracted macro the shifts read
+-32.91 to -33.23 mV/V and 210.6 to 214.1 mV/V over the four corners, inside
+both budgets (model_modes bench, CI run on commit 4dae23f). The array takes 64 narrow units instead
 of 74, and rg keeps its nine wide units a side.

@@ -16,65 +16,65 @@ A res_high_po network divides each bus wire by about 13 toward a common node (VC
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit b480abd, which ran `signoff run` on all three configurations at the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, res and cap high), ss_hot (3.0 V, 105 C, res and cap high) and ff_hot (3.6 V, 105 C, res and cap low), with VCCD at 1.8, 1.62 and 1.98 V. The whole of `.ci/run`, with the model's fits, the sequencer's logic bench and its OpenROAD flow, took 2714 s of wall time on 8 cores, over the 30 minutes that CI aims at. Every bench simulates the whole macro from its Magic extraction (capacitance only): the core, follower, bias and output cells and the wiring between them. The sequencer's kit cells and the RO load buffer are the kit's SPICE netlists, which is why signoff words the receiver's rows "met on the schematic". The model rows come from the Verilog-A model, fitted at each corner in the same run. cusp_core and cusp_macro end SIGNOFF PASS. cusp_receiver meets every row of the specification and every mode row, and misses only the two mode-shift budgets at ff_hot, which stand in signoff/pending with their reason, so with that list it ends SIGNOFF OPEN. signoff/pending also lists the VDDA monitor, which is not built. The datasheet (doc/datasheet.rst) gives the least, typical and largest value of each figure, and each mode's figures at each corner.
+The figures below come from `.ci/run` in a fresh clone of commit 4dae23f, which ran `signoff run` on all three configurations at the four locked corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, res and cap high), ss_hot (3.0 V, 105 C, res and cap high) and ff_hot (3.6 V, 105 C, res and cap low), with VCCD at 1.8, 1.62 and 1.98 V. The whole of `.ci/run`, with the model's fits, the sequencer's logic bench and its OpenROAD flow, took 1039 s of wall time on 8 cores. Every bench simulates the whole macro from its Magic extraction (capacitance only): the core, follower, bias and output cells and the wiring between them. The sequencer's kit cells and the RO load buffer are the kit's SPICE netlists, which is why signoff words the receiver's rows "met on the schematic". The model rows come from the Verilog-A model, fitted at each corner in the same run. cusp_core, cusp_macro and cusp_receiver all end SIGNOFF PASS: every row of the specification and every mode row is met. signoff/pending lists the VDDA monitor, which is not built. The datasheet (doc/datasheet.rst) gives the least, typical and largest value of each figure, and each mode's figures at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Propagation delay, +/-1.5 V, 25 Mb/s, either edge | at most 20 ns | 13.03 ns | ss_hot, common mode 7 V | met |
-| The same, macro configuration (cusp_macro) | at most 20 ns | 13.03 ns | ss_hot, 7 V | met |
-| Pulse-width distortion | at most 4 ns | 0.49 ns | ss_hot, 2.5 V | met |
-| Delay at 50 Mb/s (stretch) | at most 10 ns | 9.85 ns | tt, 7 V | met |
+| Propagation delay, +/-1.5 V, 25 Mb/s, either edge | at most 20 ns | 13.01 ns | ss_hot, common mode 7 V | met |
+| The same, macro configuration (cusp_macro) | at most 20 ns | 13.01 ns | ss_hot, 7 V | met |
+| Pulse-width distortion | at most 4 ns | 0.45 ns | ss_hot, -2 V | met |
+| Delay at 50 Mb/s (stretch) | at most 10 ns | 9.86 ns | tt, 7 V | met |
 | Rising threshold | at most 200 mV | 25.2 mV | ff_hot, -2 V | met |
 | Falling threshold | at least -200 mV | -22.8 mV | tt, 7 V | met |
-| Rising threshold, 30 mismatch samples | at most 200 mV | 64.1 mV | tt, -2 V | met |
-| Falling threshold, 30 mismatch samples | at least -200 mV | -63.4 mV | tt, 7 V | met |
-| Hysteresis, settled | 25 to 100 mV | 44.8 mV (largest 47.6 mV) | ss_hot, -2 V | met |
-| Hysteresis change, -40 to 105 C, settled | at most 20 % | 0.68 % | ff_hot, 3.6 V | met |
+| Rising threshold, 30 mismatch samples | at most 200 mV | 67.6 mV | tt, -2 V | met |
+| Falling threshold, 30 mismatch samples | at least -200 mV | -42.7 mV | tt, 7 V | met |
+| Hysteresis, settled | 25 to 100 mV | 44.8 mV (largest 47.6 mV) | ss_hot, 7 V | met |
+| Hysteresis change, -40 to 105 C, settled | at most 20 % | 0.70 % | ff_hot, 3.6 V | met |
 | Core hysteresis alone, settled (cusp_core) | 25 to 100 mV | 44.8 mV (largest 47.6 mV) | ss_hot, -2 V | met |
 | Wake-up to a correct bit | at most 2 us | 1.33 us | ss_cold | met |
-| Active VDDA current, 25 Mb/s | at most 1.6 mA | 0.461 mA | tt | met |
+| Active VDDA current, 25 Mb/s | at most 1.6 mA | 0.460 mA | tt | met |
 | Power-down current, VDDA, VCCD and IBIAS | at most 2 uA | 0.583 uA | ff_hot | met |
 | Bit errors, PRBS-7, +/-0.3 V, from power-down | 0 | 0 of 131 | every corner, -2 V and 7 V | met |
 | VCM impedance peaking | at most 3 dB | 1.39 dB | ff_hot | met |
-| Comparator start-up | at most 1 us | 0.078 us | ss_cold | met |
-| Settled hysteresis against the network's value (project row) | at most 5 % | 0.62 % | ff_hot, -2 V | met |
-| The same at -40, 27 and 105 C and 3.0, 3.3, 3.6 V (project row) | at most 5 % | 0.52 % | ff_hot, 3.6 V | met |
-| Offset sigma, 30 mismatch samples (project row) | at most 25 mV | 17.5 mV | tt, 7 V | met |
+| Comparator start-up | at most 1 us | 0.025 us | ss_cold | met |
+| Settled hysteresis against the network's value (project row) | at most 5 % | 0.51 % | ff_hot, -2 V | met |
+| The same at -40, 27 and 105 C and 3.0, 3.3, 3.6 V (project row) | at most 5 % | 0.44 % | ff_hot, 3.6 V | met |
+| Offset sigma, 30 mismatch samples (project row) | at most 25 mV | 15.0 mV | tt, -2 V | met |
 | Comparator window margin (project row) | at least 100 mV | 173 mV | ss_cold, 7 V | met |
-| VCM shift with the bus at -2 V and 7 V (project row) | at most 100 mV | 66.2 mV | ff_hot | met |
+| VCM shift with the bus at -2 V and 7 V (project row) | at most 100 mV | 65.6 mV | ff_hot | met |
 | RO dips in a wake with the bus high (project row) | 0 | 0 | every corner | met |
 | RO low glitches with VDDA late, VCCD late, or VDDA absent (project row) | 0 | 0 | every corner | met |
-| Devices past their voltage rating, bus at +7 V and -2 V, every power state and mode (project row) | 0 | 0 of 213 | every corner | met |
-| Fail-safe rising threshold, settled (project row) | at most -20 mV | -78.6 mV | ss_hot, -2 V | met |
-| Fail-safe falling threshold, settled (project row) | at least -200 mV | -137.7 mV | ff_hot, 7 V | met |
-| Fail-safe thresholds, 30 mismatch samples, 2.5 V (project rows) | at most -20, at least -200 mV | -47.6 and -168.5 mV | tt | met |
-| Fail-safe hysteresis (project row) | 25 to 100 mV | 44.8 mV (largest 47.6 mV) | ss_hot, -2 V | met |
-| Fail-safe delay, +/-1.5 V (project row) | at most 20 ns | 13.04 ns | ss_hot, 7 V | met |
+| Devices past their voltage rating, bus at +7 V and -2 V, every power state and mode (project row) | 0 | 0 of 215 | every corner | met |
+| Fail-safe rising threshold, settled (project row) | at most -20 mV | -76.5 mV | ss_hot, -2 V | met |
+| Fail-safe falling threshold, settled (project row) | at least -200 mV | -141.1 mV | ff_hot, 7 V | met |
+| Fail-safe thresholds, 30 mismatch samples, 2.5 V (project rows) | at most -20, at least -200 mV | -47.3 and -148.5 mV | tt | met |
+| Fail-safe hysteresis (project row) | 25 to 100 mV | 44.8 mV (largest 47.6 mV) | ss_hot, 7 V | met |
+| Fail-safe delay, +/-1.5 V (project row) | at most 20 ns | 13.05 ns | ss_hot, 7 V | met |
 | Fail-safe idle bus: open, shorted, 120 ohm, RO low samples after 1 us (project row) | 0 | 0 | every corner | met |
-| ISO 11898 falling threshold, settled (project row) | at least 500 mV | 630.1 mV | ss_hot, -2 V | met |
-| ISO 11898 rising threshold, settled (project row) | at most 900 mV | 762.9 mV | ff_hot, 7 V | met |
-| ISO 11898 thresholds, 30 mismatch samples, 2.5 V (project rows) | at least 500, at most 900 mV | 639.6 and 759.2 mV | tt | met |
+| ISO 11898 falling threshold, settled (project row) | at least 500 mV | 618.8 mV | ss_hot, -2 V | met |
+| ISO 11898 rising threshold, settled (project row) | at most 900 mV | 783.2 mV | ff_hot, 7 V | met |
+| ISO 11898 thresholds, 30 mismatch samples, 2.5 V (project rows) | at least 500, at most 900 mV | 659.8 and 764.6 mV | tt | met |
 | ISO 11898 hysteresis (project row) | 25 to 100 mV | 44.8 mV (largest 47.6 mV) | ss_hot, 2.5 V | met |
-| ISO 11898 delay, A - B 0 to 2 V (project row) | at most 20 ns | 16.3 ns | ss_hot, 7 V | met |
-| FS and CAN both high, thresholds (project rows) | 500 to 900 mV | 630.1 and 762.9 mV | ss_hot and ff_hot | met |
+| ISO 11898 delay, A - B 0 to 2 V (project row) | at most 20 ns | 16.5 ns | ss_hot, 7 V | met |
+| FS and CAN both high, thresholds (project rows) | 500 to 900 mV | 618.8 and 783.2 mV | ss_hot and ff_hot | met |
 | Mode pin changed while running, RO wrong after 1 us (project row) | 0 | 0 | every corner, +/-1.5 V, -2 to 7 V | met |
 | Power-down current, FS and CAN high (project row) | at most 2 uA | 0.583 uA | ff_hot | met |
 | Bit errors in the fail-safe and ISO 11898 modes (project rows) | 0 | 0 of 131 | tt, -2 V and 7 V | met |
-| Fail-safe shift per volt of VDDA (project row) | -34.3 to -32.3 mV/V | -31.98 mV/V (tt -32.98) | ff_hot | missed, pending |
-| ISO 11898 shift per volt of VDDA (project row) | 205.6 to 218.4 mV/V | 204.9 mV/V (tt 211.4) | ff_hot | missed, pending |
-| Model thresholds against transistors, three modes (project row) | at most 10 mV | 1.73 mV | ff_hot | met |
-| Model delay error against transistors, either edge | at most 15 % | 8.39 % | ss_cold | met |
+| Fail-safe shift per volt of VDDA (project row) | -34.3 to -32.3 mV/V | -32.91 mV/V (tt -33.08, ss_cold -33.23) | ff_hot | met |
+| ISO 11898 shift per volt of VDDA (project row) | 205.6 to 218.4 mV/V | 214.1 mV/V (tt 212.4, ff_hot 210.6) | ss_cold | met |
+| Model thresholds against transistors, three modes (project row) | at most 10 mV | 1.72 mV | ff_hot | met |
+| Model delay error against transistors, either edge | at most 15 % | 3.53 % | ss_cold | met |
 | Model hysteresis (project row) | 25 to 100 mV | 45.5 mV (largest 47.3 mV) | ss_hot | met |
-| Model data-dependent jitter, 2032 bits PRBS-7, +/-0.3 V (stretch) | none | 0.0028 ns | tt | printed |
+| Model data-dependent jitter, 2032 bits PRBS-7, +/-0.3 V (stretch) | none | 0.0008 ns | tt | printed |
 | Sequencer logic bench failures | 0 | 0 | five wakes | met |
 | Unknown outputs after reset, Icarus | 0 | 0 | reset by PD and by RST_N | met |
 | Sequencer routing violations, stock OpenROAD flow | 0 | 0 | sky130hd | met |
 | Sequencer setup slack, 5% derate | at least 0 ns | 8.91 ns | slow (ss, 1.60 V, -40 C) | met |
 | Sequencer hold slack, 5% derate | at least 0 ns | 0.155 ns | fast (ff, 1.95 V, -40 C) | met |
 
-The mode shifts miss their budget of 3% at ff_hot because the kit's process corners move the narrow leg unit against the wide input unit by 6.1% end to end (doc/failures.rst). The threshold rows that the shifts serve keep their margin at every corner.
+Each mode drives its legs into the shunt nodes of two tees that form part of the network's Rg, so the mode shifts follow the input resistor's wide unit and hold within 1% over the process corners, where legs of the narrow unit straight into the input nodes had moved 6.1% end to end (doc/failures.rst).
 
-The macro is 302.7 by 178 um (53,881 um2) and passes DRC (Magic's full rules and the kit's KLayout deck), LVS, extraction (2,040 fF of wiring capacitance) and signoff's check of its LEF. Its wiring stays inside the plan's budgets: VCM reaches the core over about 0.97 ohm of met3 (from the layout script's squares), and OUT and OUTB gain 5.2 and 3.7 fF over the core alone. The drawn core keeps its own configuration, with an area of 44,391 um2, its wiring drawn from a track plan written out by net, and both of its planted faults caught: a tee leg drawn in series and a tee leg unit left off VCM (LVS). The macro's configuration plants one layout fault, one finger of the follower's output device left off VCM, which LVS catches. The receiver's configuration plants four more, and all are caught: each tee's shunt leg drawn from one unit instead of three, which the fitted model carries into its hysteresis; the sequencer's hold count ending one edge early, which the logic bench catches; the fail-safe down-leg hung from INP instead of INN, which the fail-safe rising-threshold row catches; and the ISO 11898 decode's NAND taking CAN on both inputs, which leaves the legs closed in power-down and fails the power-down row with both mode pins high. Thresholds are read settled: each bench finds both thresholds in a coarse pass and then crosses each one at 2 mV/us. Steps of up to 10 ns in that bench moved the thresholds by 0.03 mV against 2 ns (threshold bench, extracted macro, ff_hot). Crossing four times slower moved the hysteresis by at most 0.21% (threshold bench at tt and ff_hot, bus at -2 V, in the standard, fail-safe and ISO 11898 modes, extracted macro: one run of the slower sweep on the design of commit b480abd against the CI run on commit 36e2e65). The crossings of the specification's ranges (doc/crossings.rst, `make crossings` on commit ec9d38c) met every row at every crossing before the macro was drawn, with the core extracted and the other blocks as schematics.
+The macro is 302.7 by 178 um (53,881 um2) and passes DRC (Magic's full rules and the kit's KLayout deck), LVS, extraction (2,064 fF of wiring capacitance) and signoff's check of its LEF. Its wiring stays inside the plan's budgets: VCM reaches the core over about 1.13 ohm of met3 (from the layout script's squares), and OUT and OUTB gain 5.2 and 3.7 fF over the core alone. The drawn core keeps its own configuration, with an area of 42,974 um2, its wiring drawn from a track plan written out by net, and both of its planted faults caught: a tee leg drawn in series and a tee leg unit left off VCM (LVS). The macro's configuration plants one layout fault, one finger of the follower's output device left off VCM, which LVS catches. The receiver's configuration plants four more, and all are caught: each tee's shunt leg drawn from one unit instead of three, which the fitted model carries into its hysteresis; the sequencer's hold count ending one edge early, which the logic bench catches; the fail-safe down-leg hung from the INP tee instead of the INN tee, which the fail-safe rising-threshold row catches; and the ISO 11898 decode's NAND taking CAN on both inputs, which leaves the legs closed in power-down and fails the power-down row with both mode pins high. Thresholds are read settled: each bench finds both thresholds in a coarse pass and then crosses each one at 2 mV/us. Steps of up to 10 ns in that bench moved the thresholds by 0.03 mV against 2 ns (threshold bench, extracted macro, ff_hot). Crossing four times slower moved the hysteresis by at most 0.24% (threshold bench at tt and ff_hot, bus at -2 V, in the standard, fail-safe and ISO 11898 modes, extracted macro: one run of the slower sweep on commit 4dae23f against the CI run on the same commit). The crossings of the specification's ranges (doc/crossings.rst, `make crossings` on commit ec9d38c) met every row at every crossing before the macro was drawn, with the core extracted and the other blocks as schematics.
 
 ## Set-up and use
 
@@ -84,7 +84,7 @@ Run the main job, the function bench at the typical corner (PRBS-7 from power-do
 
     make function
 
-It takes about 100 s on this machine with the layout built (98.7 s measured), running six PRBS runs at tt: each mode at -2 V and 7 V common mode. It installs gdstk, pytest, NumPy and Matplotlib from PyPI, synthesises the sequencer and draws the macro first. Pass the tests (the measurement tools, the model's fit, the overstress count, the logic checker, the flow's reader and the page and plot writers):
+It takes about 40 s on this machine with the layout built (36.8 s measured on commit 4dae23f, 8 cores), running six PRBS runs at tt: each mode at -2 V and 7 V common mode. It installs gdstk, pytest, NumPy and Matplotlib from PyPI, synthesises the sequencer and draws the macro first. Pass the tests (the measurement tools, the model's fit, the overstress count, the logic checker, the flow's reader and the page and plot writers):
 
     make test
 
@@ -97,15 +97,15 @@ The macro `cusp_receiver` is 302.7 by 178 um with its origin at the lower-left c
 | Port | Direction | Domain | Function | Pin |
 |---|---|---|---|---|
 | A, B | input | bus, -2 V to +7 V | Bus wires. Each pin touches only res_high_po bodies. | bottom edge, met2, x 4.255 to 4.655 and 7.585 to 7.985 |
-| RO | output | VCCD | High when A - B is above the rising threshold. High in power-down, during the wake, and while VDDA is absent. | top edge, met3, x 211.845 to 212.745 |
-| EN | input | VCCD | Enable from the sequencer, high to run. Read as power-down when VCCD is absent. | top edge, met3, x 267.39 to 268.39 |
-| FS | input | VCCD | Fail-safe mode while high and CAN is low: both thresholds below zero, so an idle bus reads high. RO is correct 1 us after a change. | top edge, met3, x 268.69 to 269.69 |
-| CAN | input | VCCD | ISO 11898 mode while high, whatever FS: the decision inside 0.5 to 0.9 V. RO is correct 1 us after a change. | top edge, met3, x 269.99 to 270.99 |
-| HOLD | input | VCCD | Forces RO high. | top edge, met3, x 206.015 to 206.915 |
-| IBIAS | input | VDDA | 10 uA reference current sunk by the macro, opened in power-down. | top edge, met3, x 266.09 to 267.09 |
-| VDDA | supply | 3.0 to 3.6 V | Analog supply. | met4 straps, x 132.0 to 135.0 and 270.09 to 273.09 |
-| VCCD | supply | 1.62 to 1.98 V | Logic supply. | met4 strap, x 273.59 to 276.59 |
-| VSS | ground | | One ground for both domains. | met4 straps, x 123.0 to 126.0 and 266.59 to 269.59 |
+| RO | output | VCCD | High when A - B is above the rising threshold. High in power-down, during the wake, and while VDDA is absent. | top edge, met3, x 213.425 to 214.325 |
+| EN | input | VCCD | Enable from the sequencer, high to run. Read as power-down when VCCD is absent. | top edge, met3, x 259.09 to 260.09 |
+| FS | input | VCCD | Fail-safe mode while high and CAN is low: both thresholds below zero, so an idle bus reads high. RO is correct 1 us after a change. | top edge, met3, x 260.39 to 261.39 |
+| CAN | input | VCCD | ISO 11898 mode while high, whatever FS: the decision inside 0.5 to 0.9 V. RO is correct 1 us after a change. | top edge, met3, x 261.69 to 262.69 |
+| HOLD | input | VCCD | Forces RO high. | top edge, met3, x 207.595 to 208.495 |
+| IBIAS | input | VDDA | 10 uA reference current sunk by the macro, opened in power-down. | top edge, met3, x 257.79 to 258.79 |
+| VDDA | supply | 3.0 to 3.6 V | Analog supply. | met4 straps, x 132.0 to 135.0 and 261.79 to 264.79 |
+| VCCD | supply | 1.62 to 1.98 V | Logic supply. | met4 strap, x 265.29 to 268.29 |
+| VSS | ground | | One ground for both domains. | met4 straps, x 106.5 to 109.5 and 258.29 to 261.29 |
 
 FS and CAN are decoded in the VCCD domain before their level shifters, so CAN wins when both are high, and both count only while EN is high. With both low the receiver is in the standard mode, which every row of the specification describes. With VCCD absent the macro is held in power-down, and each mode's level shifter is held off by a weak pull-up; no bench runs the modes with VCCD absent.
 
