@@ -392,5 +392,23 @@ operating point at the four corners, with the comparator's output held in
 each state) gave the same shifts as the transistors' settled thresholds to
 0.01 mV/V, and was the design loop. On the extracted macro the shifts read
 -32.91 to -33.23 mV/V and 210.6 to 214.1 mV/V over the four corners, inside
-both budgets (model_modes bench, CI run on commit 4dae23f). The array takes 64 narrow units instead
-of 74, and rg keeps its nine wide units a side.
+both budgets (model_modes bench, CI run on commit 4dae23f). The array takes
+64 narrow units instead of 74, and rg keeps its nine wide units a side.
+
+Macro supply bars on the core's new risers
+------------------------------------------
+
+The core redrawn for the tee-driven mode legs has met3 risers (fsu, fsd and
+VCM) over the network, where the macro had run its VSS and VDDA bars from the
+follower on met3. The bars now run on met2. Their first cuts into the
+follower's rails overlapped the follower's own via stack at its VSS rail
+(Magic DRC via2.1a); the bars now run 1.5 um into the rail and the cuts sit
+0.9 um in.
+
+VCM cut beside the core's riser
+-------------------------------
+
+The macro feeds VCM along the core's bottom track with a via2 cut every 2 um.
+After the core gained a VCM riser, one of those cuts landed 0.13 um from the
+core's own via2 under it (Magic DRC via2.2). The macro's script now leaves out
+any cut within 0.45 um of a core via2 on that track.
