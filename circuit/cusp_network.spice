@@ -129,16 +129,11 @@ XFB4 fb3 INN VSS sky130_fd_pr__res_high_po w=0.35 l=59.8
 XFB5 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XFB6 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
 XFB7 teeb VCM VSS sky130_fd_pr__res_high_po w=2.85 l=51.4
-* mode legs: each mode drives the shunt node of a tee from VDDA on one side and to VSS
-* on the other, through a leg of narrow units behind a switch. The legs' pull divides
-* between the tee's narrow shunt and its wide arm, so the current into the input node
-* is VDDA / (r3 + r1 + r1 r3 / r2), with r1 the leg, r2 the shunt and r3 the arm. The
-* r1 r3 / r2 term, narrow over narrow times wide, is most of it, so the shift per volt
-* of VDDA, rin over that sum, holds where the kit's process corners move the narrow
-* unit about 3% against the wide one; r1 alone, 15% of the sum for fail-safe and 23%
-* for ISO 11898, carries that move. Up on one side and down on the other inject about
-* VDDA / sum into the difference at every bus common mode, and the two tees load both
-* input nodes alike. The legs' currents meet in VCM and cancel there.
+* mode legs: each mode pulls the shunt node of one tee up from VDDA and of the other down
+* to VSS, so about VDDA / (r3 + r1 + r1 r3 / r2) reaches each input node at every bus
+* common mode (r1 leg, r2 narrow shunt, r3 wide arm); the r1 r3 / r2 term dominates and
+* tracks the wide unit, so the process corners' 3% move of the narrow unit reaches the
+* shift through r1 alone
 
 * fail-safe: up into the a tee, down from the b tee; r1 four units (242k), -33.1 mV per volt of VDDA, 7 uA a leg
 XSFU fsu FSHB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2 $ about 0.4% of r1 on

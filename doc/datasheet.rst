@@ -28,7 +28,7 @@ drawn core.
    A --[Rin 54k]--+-- INP --> preamp --> Bazes comparator --+--> OUT/OUTB --> level shifter --> RO
                   |  (stage 1, stage 2)   + 2 inverters, nor |                 + hold gate
        VDDA-[sw]-[Rup 24k]                                  |
-                  |-[Rg 6k]-- VCM <-- class-AB follower     +--> feedback tee (120k, 120k, 2k) --> INP/INN
+                  |-[Rg 6.2k]- VCM <-- class-AB follower     +--> feedback tee (120k, 120k, 2k) --> INP/INN
    B --(mirror image to INN)
    IBIAS --> bias, EN level shifter, power-down switches, VCM pre-charge
    CLK, RST_N, PD --> cusp_wake sequencer --> EN, HOLD, READY
@@ -188,12 +188,12 @@ legs and shunts are drawn side by side with dummies, A side against B side.
      - 0
      - fail-safe
      - up into the INP tee, down from the INN tee; legs of four narrow units (242 kohm), tees of 18 kohm and 3.2 kohm
-     - -33.1 mV/V at tt (-109 mV at 3.3 V)
+     - -33.1 mV/V at tt (-109 mV at 3.3 V), CI run on commit 4dae23f, extracted macro
    * - x
      - 1
      - ISO 11898
      - up into the INN tee, down from the INP tee; legs of one narrow unit (60 kohm), tees of 24 kohm and 8.6 kohm
-     - +212 mV/V at tt (+701 mV at 3.3 V)
+     - +212 mV/V at tt (+701 mV at 3.3 V), same run
 
 FS and CAN are decoded in the VCCD domain before their level shifters: FS
 counts only while CAN is low, so CAN wins, and both count only while EN is
@@ -562,7 +562,8 @@ signoff's check of its LEF, and its extraction holds 2,064 fF of wiring
 capacitance (CI run on commit 4dae23f). The delay on the whole extraction is
 13.01 ns at ss_hot in the standard mode. The opened mode legs cost 0.05 ns of
 delay on the schematic at ss_hot (9.42 against 9.37 ns with the legs and their
-switches left out and the tees kept, delay bench, 7 V common mode).
+switches left out and the tees kept, delay bench, 7 V common mode, private
+runs on commit 4dae23f).
 
 .. figure:: plots/macro_layout.png
 

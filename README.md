@@ -8,7 +8,7 @@ A res_high_po network divides each bus wire by about 13 toward a common node (VC
  A --[Rin 54k]--+-- INP --> preamp --> Bazes comparator --+--> OUT/OUTB --> level shifter --> RO
                 |  (stage 1, stage 2)   + 2 inverters, nor |                 + hold gate
      VDDA-[sw]-[Rup 24k]                                  |
-                |-[Rg 6k]-- VCM <-- class-AB follower     +--> feedback tee (120k, 120k, 2k) --> INP/INN
+                |-[Rg 6.2k]- VCM <-- class-AB follower     +--> feedback tee (120k, 120k, 2k) --> INP/INN
  B --(mirror image to INN)
  IBIAS --> bias, EN level shifter, power-down switches, VCM pre-charge
  CLK, RST_N, PD --> cusp_wake sequencer --> EN, HOLD, READY
