@@ -50,7 +50,7 @@ Ports
    * - RO
      - output
      - VCCD
-     - High when A - B is above the rising threshold. High in power-down, during the wake and while VDDA is absent.
+     - High when A - B is above the rising threshold. High in power-down and during the wake, with or without VDDA. If VDDA is lost while the receiver runs, RO keeps its last state, so it stays low if the bus was low.
    * - EN
      - input
      - VCCD
@@ -124,9 +124,10 @@ stopped by a kit clock gate, so only the gate's own clock pin toggles. A stopped
 CLK freezes the wake where it is, and the count resumes on the next clock edge.
 
 PD must be held high (or RST_N low) until VDDA is within its range. RO stays
-high while VDDA is absent, but a VDDA ramp after the sequencer has released RO
-passes through levels at which the comparator does not work, and RO can then
-fall.
+high while VDDA is absent and PD is held. If VDDA is lost while the receiver
+runs, RO keeps its last state, low included, until PD is asserted. A VDDA ramp
+after the sequencer has released RO passes through levels at which the
+comparator does not work, and RO can then fall.
 
 Electrical characteristics
 --------------------------

@@ -86,10 +86,10 @@ The last column names the run that covers the case. A project row is a ``[[spec]
        shifter keeps an undefined state.
      - moderate
      - The output stage forces RO high whenever ENH (the VDDA-level enable)
-       is low, which covers power-down and a missing VDDA, and the EN level
-       shifter reads power-down without VCCD. A first version that read out
-       and outb both low as RO high failed at ss_cold, because the bus lifts
-       both to about 0.8 V through the network with VDDA absent.
+       is low, which covers power-down with or without VDDA, and the EN
+       level shifter reads power-down without VCCD. A first version that
+       read out and outb both low as RO high failed at ss_cold, because the
+       bus lifts both to about 0.8 V through the network with VDDA absent.
      - Project row supply_sequencing (sequencing bench, VDDA late, VCCD
        late and VDDA absent with the sequencer released, no low glitch on
        RO).
@@ -99,9 +99,9 @@ The last column names the run that covers the case. A project row is a ``[[spec]
        late VDDA ramp can pull RO low while READY claims a valid bit.
      - moderate
      - PD must be held high (or RST_N low) until VDDA is within its range,
-       a rule given with the ports. While VDDA is absent RO stays high (the
-       DR10 fix), but during the ramp itself the analog blocks are outside
-       their range.
+       a rule given with the ports. While VDDA is absent and PD is held RO
+       stays high (the DR10 fix), but during the ramp itself the analog
+       blocks are outside their range.
      - Project row supply_sequencing: VDDA late with PD released after the
        ramp (late = 0), and VDDA absent with the sequencer released
        (late = 2).
@@ -189,6 +189,12 @@ The last column names the run that covers the case. A project row is a ``[[spec]
        each net's met3 riser and its track in each channel, and the VSS
        shield tracks. The script only checks the plan against the pins.
      - Read in layout/cusp_core.py; DRC and LVS of cusp_core.
+   * - R15
+     - VDDA lost while running: the bus lifts VDDA through the network, ENH
+       follows, and RO keeps its last state, low included.
+     - moderate
+     - Not mended; the port table states it. Remedy: the planned VDDA monitor.
+     - Listed in ``signoff/pending``.
    * - P1
      - A lift leg from VDDA into one input node injects (VDDA - Vinp)/R, and
        Vinp moves 0.08 V per volt of bus common mode. Sized at 3.3 V and mid

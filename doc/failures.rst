@@ -43,9 +43,22 @@ VDDA absent the bus current through the network lifts out and outb to about
 0.77 V, clamped by the comparator's PMOS drain junctions. That is too high for
 the minimum thick PMOS pull-up at 1.62 V and -40 C, so the latch kept whatever
 state the operating point gave it. The output stage now forces RO high
-whenever ENH is low, which covers power-down and a missing VDDA, and the
+whenever ENH is low, which covers power-down with or without VDDA, and the
 both-low pull-up was removed. The case stays in the supply_sequencing row as
 late = 2.
+
+RO kept low when VDDA was lost while running
+--------------------------------------------
+
+The documents said RO stays high while VDDA is absent. A run of the extracted
+macro outside the project's benches, with the receiver on and the bus low and
+VDDA then opened and held to VSS by 1 Mohm, kept RO low; with PD held RO
+stayed high. The bus current through the network lifts VDDA, the EN level
+shifter's ENH follows it, and the output latch keeps its state. The
+supply_sequencing row removes VDDA only from power-up with the bus high, when
+RO high is both the latch's preset and the right bit. The documents now state
+both cases; no project bench runs the loss, and the planned VDDA monitor is
+the remedy.
 
 Soft decision loop read short of the network's hysteresis
 ---------------------------------------------------------

@@ -43,7 +43,7 @@ The figures below come from `.ci/run` in a fresh clone of commit 4dae23f, which 
 | Comparator window margin (project row) | at least 100 mV | 173 mV | ss_cold, 7 V | met |
 | VCM shift with the bus at -2 V and 7 V (project row) | at most 100 mV | 65.6 mV | ff_hot | met |
 | RO dips in a wake with the bus high (project row) | 0 | 0 | every corner | met |
-| RO low glitches with VDDA late, VCCD late, or VDDA absent (project row) | 0 | 0 | every corner | met |
+| RO low glitches with VDDA late, VCCD late, or VDDA absent from power-up, bus high (project row) | 0 | 0 | every corner | met |
 | Devices past their voltage rating, bus at +7 V and -2 V, every power state and mode (project row) | 0 | 0 of 215 | every corner | met |
 | Fail-safe rising threshold, settled (project row) | at most -20 mV | -76.5 mV | ss_hot, -2 V | met |
 | Fail-safe falling threshold, settled (project row) | at least -200 mV | -141.1 mV | ff_hot, 7 V | met |
@@ -97,7 +97,7 @@ The macro `cusp_receiver` is 302.7 by 178 um with its origin at the lower-left c
 | Port | Direction | Domain | Function | Pin |
 |---|---|---|---|---|
 | A, B | input | bus, -2 V to +7 V | Bus wires. Each pin touches only res_high_po bodies. | bottom edge, met2, x 4.255 to 4.655 and 7.585 to 7.985 |
-| RO | output | VCCD | High when A - B is above the rising threshold. High in power-down, during the wake, and while VDDA is absent. | top edge, met3, x 213.425 to 214.325 |
+| RO | output | VCCD | High when A - B is above the rising threshold. High in power-down and during the wake, with or without VDDA. If VDDA is lost while the receiver runs, RO keeps its last state, so it stays low if the bus was low. | top edge, met3, x 213.425 to 214.325 |
 | EN | input | VCCD | Enable from the sequencer, high to run. Read as power-down when VCCD is absent. | top edge, met3, x 259.09 to 260.09 |
 | FS | input | VCCD | Fail-safe mode while high and CAN is low: both thresholds below zero, so an idle bus reads high. RO is correct 1 us after a change. | top edge, met3, x 260.39 to 261.39 |
 | CAN | input | VCCD | ISO 11898 mode while high, whatever FS: the decision inside 0.5 to 0.9 V. RO is correct 1 us after a change. | top edge, met3, x 261.69 to 262.69 |
@@ -109,7 +109,7 @@ The macro `cusp_receiver` is 302.7 by 178 um with its origin at the lower-left c
 
 FS and CAN are decoded in the VCCD domain before their level shifters, so CAN wins when both are high, and both count only while EN is high. With both low the receiver is in the standard mode, which every row of the specification describes. With VCCD absent the macro is held in power-down, and each mode's level shifter is held off by a weak pull-up; no bench runs the modes with VCCD absent.
 
-The sequencer `cusp_wake` (CLK, RST_N, PD, EN, HOLD, READY) counts 32 cycles of the 25 MHz management clock after PD is released, then drops HOLD and raises READY. PD must be held high (or RST_N low) until VDDA is within its range. RO stays high while VDDA is absent, but a VDDA ramp after the sequencer has released RO passes through levels at which the comparator does not work, and RO can then fall.
+The sequencer `cusp_wake` (CLK, RST_N, PD, EN, HOLD, READY) counts 32 cycles of the 25 MHz management clock after PD is released, then drops HOLD and raises READY. PD must be held high (or RST_N low) until VDDA is within its range. RO stays high while VDDA is absent and PD is held. If VDDA is lost while the receiver runs, RO keeps its last state, low included, until PD is asserted. A VDDA ramp after the sequencer has released RO passes through levels at which the comparator does not work, and RO can then fall.
 
 ## Layout of the repository
 
